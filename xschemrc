@@ -1,0 +1,5 @@
+# popfe xschem set-up: the kit's xschemrc, then this folder for the project's own symbols.
+source $env(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]/xschem
+set netlist_type spice
+set spiceprefix 1
