@@ -1,0 +1,20 @@
+# Design failures
+
+## popfe_disc (discriminator)
+
+- **Netlist failed (xschem exit 10) although a netlist was written.** Cause: the symbol's pins were
+  dir=in/out while the schematic uses iopin.sym (inout); xschem flags the mismatch. Fix: every pin of
+  popfe_disc.sym is dir=inout.
+- **hit fired and fell within 6 ns, then oscillated, on a slow ramp.** Cause: the hysteresis switch
+  (W=1 L=2) sat on the mirror diode node; its gate charge on turn-on and turn-off kicked d1 the wrong
+  way, and switching the current source's source node then kicked vbd through its gate capacitance.
+  Fix: the hysteresis current is always on and steered (minimum-size switches to d1 while hit is high,
+  to avdd otherwise), with a minimum-size dummy on d1 driven by not-hit to cancel the switch's charge.
+- **Delay 25 to 37 ns at tt fast.** Cause: the mirror load W=1 L=4 (about 70 fF on d1, pole near 25 ns)
+  and an equal-current starved inverter whose switch point sat at po = 0.93 V, set by the weak minimum
+  PMOS switch. Fix: loads W=1 L=1; starved inverter top source at a fifth of the bottom, so x falls once
+  po passes about Vtn; pair at the 4 um2 minimum (W=4 L=1) to cut drain and Miller load: 12 ns.
+- **Open: at vin DC 0.55 V the tail leaves saturation in fast mode** (tail node near 0 V, pair Vgs about
+  0.57 V): idd falls to 0.8 uA, hysteresis grows to 19 mV, and with vth = vref + 20 mV hit stays high
+  after a pulse. Candidate fixes: a low-Vt pair of at least 8 um2 (kit 5.5 mV um mismatch), or a PMOS
+  input pair.
