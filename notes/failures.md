@@ -18,3 +18,22 @@
   0.57 V): idd falls to 0.8 uA, hysteresis grows to 19 mV, and with vth = vref + 20 mV hit stays high
   after a pulse. Candidate fixes: a low-Vt pair of at least 8 um2 (kit 5.5 mV um mismatch), or a PMOS
   input pair.
+
+## Core (preamp, Krummenacher feedback, injector) first cut
+
+- **The pad model delivered 19.5 times its charge.** Cause: PULSE with a width of 0 takes the default
+  width (tstop), so the spike stayed at its peak. Fix: width 1 fs; the charge was checked by integrating
+  the pad current (1000 e and 2000 e after one and two pulses).
+- **The (+) input sat at 1.8 V.** Cause: the vcm pseudo-resistor's PMOS wells were at avdd, so the
+  reverse junctions (with ngspice's gmin) charged the filter node through a resistor of hundreds of
+  GOhm. Fix: each pseudo-resistor PMOS has its well tied to its own source.
+- **The preamp tail left saturation (tail node 58 mV).** Cause: vcm 0.70 V with a 0.64 V input-pair
+  gate-source voltage at 2 uA. Fix: vcm 0.90 V and vbc 1.20 V in the scratch runs.
+- **The output clipped near +0.36 V, then undershot.** Cause: vref 0.70 V left the follower's gate node
+  too little room below avdd. Fix tried: vref 0.55 V with a wider follower and low-Vt Krummenacher and
+  servo pairs (keeps their tails in saturation).
+- **Open: the closed loop rings.** The transimpedance from the input to vout peaks about 3 times near
+  6 MHz (scratch AC run at tt with ideal bench biases); halving the dominant-pole MIM only moved the
+  peak up, and tripling the follower current did not remove it, so a non-dominant pole sits low in the
+  loop. The gain read 90 uV/e for that reason. Next: break the loop (Tian's probe between the preamp
+  output and Cf) to find the pole.
