@@ -22,6 +22,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 sim: netlists
+	@test -f benches/train.spice || { echo "the train bench is not built yet (see signoff/pending)"; exit 1; }
 	signoff sim signoff/popfe.toml train --corner tt
 
 check: netlists
