@@ -32,7 +32,7 @@ listed, with its reason, in signoff/pending, which `make check` prints.
 | core supply current, fast | budget 5.05 uA | 5.1 uA | hand SPICE first cut, scratch .op at tt with ideal bench biases |
 | every other row | see signoff/popfe.limits.toml | not measured | benches not built |
 
-Time of the whole CI run: recorded below after the last run.
+Time of the whole CI run (.ci/run on a clean clone, 8 cores): 1 s, since no bench is built yet.
 
 ## Tools this project needs
 
