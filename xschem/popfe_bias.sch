@@ -24,6 +24,8 @@ C {iopin.sym} -300 520 0 0 {name=p14 lab=avss}
 C {iopin.sym} -300 560 0 0 {name=p15 lab=dvdd}
 C {iopin.sym} -300 600 0 0 {name=p16 lab=dvss}
 C {iopin.sym} -300 640 0 0 {name=p17 lab=vsub}
+C {noconn.sym} -300 640 0 0 {name=l_nc1}
+T {vsub: no device of the bank touches the substrate (NMOS in deep n-well, PMOS in n-well); the port is kept for the wire loads} -260 660 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 200 0 0 0 {name=x1 VGND=dvss VNB=dvss VPB=dvdd VPWR=dvdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 0 0 0 {name=l0_A sig_type=std_logic lab=pd}
 C {lab_pin.sym} 240 0 0 0 {name=l0_Y sig_type=std_logic lab=pdb}
