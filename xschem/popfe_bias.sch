@@ -50,13 +50,13 @@ C {lab_pin.sym} 1860 0 0 0 {name=l4_G sig_type=std_logic lab=pdi}
 C {lab_pin.sym} 1900 30 0 0 {name=l4_S sig_type=std_logic lab=ndum}
 C {lab_pin.sym} 1900 0 0 0 {name=l4_B sig_type=std_logic lab=avss}
 T {steers iref into the dummy diode in pd (pin stays near 0.6 V)} 1840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MREF L=2 W=1 nf=1 mult=25 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 0 0 0 {name=MREF L=2 W=1 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 -30 0 0 {name=l5_D sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2280 0 0 0 {name=l5_G sig_type=std_logic lab=nref}
 C {lab_pin.sym} 2320 30 0 0 {name=l5_S sig_type=std_logic lab=avss}
 C {lab_pin.sym} 2320 0 0 0 {name=l5_B sig_type=std_logic lab=avss}
-T {iref diode: 25 units of W1 L2, 10 nA each (moderate-weak inversion, long for matching)} 2260 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MDUM L=2 W=1 nf=1 mult=25 model=nfet_01v8 spiceprefix=X}
+T {iref diode: 27 units of W1 L2 (9.3 nA each); 27 not 25 trims the +8% the legs gain from drain voltage} 2260 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 220 0 0 {name=MDUM L=2 W=1 nf=1 mult=27 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l6_D sig_type=std_logic lab=ndum}
 C {lab_pin.sym} 180 220 0 0 {name=l6_G sig_type=std_logic lab=ndum}
 C {lab_pin.sym} 220 250 0 0 {name=l6_S sig_type=std_logic lab=avss}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 1060 190 0 0 {name=l8_D sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1020 220 0 0 {name=l8_G sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1060 250 0 0 {name=l8_S sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1060 220 0 0 {name=l8_B sig_type=std_logic lab=avss}
-T {NMOS leg: 2 units -> 20 nA into the PMOS master} 1000 270 0 0 0.2 0.2 {}
+T {NMOS leg: 2 units -> about 20 nA into the PMOS master} 1000 270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 220 0 0 {name=MP0 L=4 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 250 0 0 {name=l9_D sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1440 220 0 0 {name=l9_G sig_type=std_logic lab=pg}
@@ -284,12 +284,12 @@ C {lab_pin.sym} 600 1540 0 0 {name=l43_G sig_type=std_logic lab=pg}
 C {lab_pin.sym} 640 1510 0 0 {name=l43_S sig_type=std_logic lab=vbs_m}
 C {lab_pin.sym} 640 1540 0 0 {name=l43_B sig_type=std_logic lab=avdd}
 T {vbs leg, stack 2 of 2} 580 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MDvbs L=8 W=0.5 nf=1 mult=50 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1540 0 0 {name=MDvbs L=8 W=0.5 nf=1 mult=60 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1510 0 0 {name=l44_D sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1020 1540 0 0 {name=l44_G sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1060 1570 0 0 {name=l44_S sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1060 1540 0 0 {name=l44_B sig_type=std_logic lab=avss}
-T {vbs diode: 50 x W0.5 L8 (consumer size), 5 nA -> 100 pA} 1000 1590 0 0 0.2 0.2 {}
+T {vbs diode: 60 x W0.5 L8 (consumer size): the 5 nA leg runs 20% high, 60 not 50 gives 100 pA} 1000 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1540 0 0 {name=MZvbs L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1510 0 0 {name=l45_D sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 1440 1540 0 0 {name=l45_G sig_type=std_logic lab=pdi}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 1860 1540 0 0 {name=l46_G sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1900 1510 0 0 {name=l46_S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1900 1540 0 0 {name=l46_B sig_type=std_logic lab=avdd}
 T {vcm feed 10 x 10 nA} 1840 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1540 0 0 {name=MDvcm L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1540 0 0 {name=MDvcm L=20 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1510 0 0 {name=l47_D sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2280 1540 0 0 {name=l47_G sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2320 1570 0 0 {name=l47_S sig_type=std_logic lab=avss}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 180 1760 0 0 {name=l48_G sig_type=std_logic lab=pg}
 C {lab_pin.sym} 220 1730 0 0 {name=l48_S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 220 1760 0 0 {name=l48_B sig_type=std_logic lab=avdd}
 T {vref feed 10 x 10 nA (same as vcm)} 160 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MDvref L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1760 0 0 {name=MDvref L=20 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1730 0 0 {name=l49_D sig_type=std_logic lab=vref}
 C {lab_pin.sym} 600 1760 0 0 {name=l49_G sig_type=std_logic lab=vref}
 C {lab_pin.sym} 640 1790 0 0 {name=l49_S sig_type=std_logic lab=avss}
@@ -326,25 +326,25 @@ C {lab_pin.sym} 1020 1760 0 0 {name=l50_G sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1060 1730 0 0 {name=l50_S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1060 1760 0 0 {name=l50_B sig_type=std_logic lab=avdd}
 T {vbc feed 10 x 10 nA} 1000 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1760 0 0 {name=MDvbc1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1760 0 0 {name=MDvbc1 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1730 0 0 {name=l51_D sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1440 1760 0 0 {name=l51_G sig_type=std_logic lab=vbc}
 C {lab_pin.sym} 1480 1790 0 0 {name=l51_S sig_type=std_logic lab=vbc_m}
 C {lab_pin.sym} 1480 1760 0 0 {name=l51_B sig_type=std_logic lab=avss}
 T {vbc upper diode (body avss, raised Vt) over the lower: 1.05 V} 1420 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1760 0 0 {name=MDvbc2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1760 0 0 {name=MDvbc2 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1730 0 0 {name=l52_D sig_type=std_logic lab=vbc_m}
 C {lab_pin.sym} 1860 1760 0 0 {name=l52_G sig_type=std_logic lab=vbc_m}
 C {lab_pin.sym} 1900 1790 0 0 {name=l52_S sig_type=std_logic lab=avss}
 C {lab_pin.sym} 1900 1760 0 0 {name=l52_B sig_type=std_logic lab=avss}
-T {vbc lower diode, about 0.47 V} 1840 1810 0 0 0.2 0.2 {}
+T {vbc lower diode (same size), about 0.45 V} 1840 1810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 1760 0 0 {name=MPvinj L=4 W=1 nf=1 mult=10 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1790 0 0 {name=l53_D sig_type=std_logic lab=vinj_g}
 C {lab_pin.sym} 2280 1760 0 0 {name=l53_G sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2320 1730 0 0 {name=l53_S sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 2320 1760 0 0 {name=l53_B sig_type=std_logic lab=avdd}
 T {vinj feed 10 x 10 nA} 2260 1810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1980 0 0 {name=MDvinj1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1980 0 0 {name=MDvinj1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1950 0 0 {name=l54_D sig_type=std_logic lab=vinj_g}
 C {lab_pin.sym} 180 1980 0 0 {name=l54_G sig_type=std_logic lab=vinj_g}
 C {lab_pin.sym} 220 2010 0 0 {name=l54_S sig_type=std_logic lab=vinj}

@@ -35,5 +35,10 @@
 - **Open: the closed loop rings.** The transimpedance from the input to vout peaks about 3 times near
   6 MHz (scratch AC run at tt with ideal bench biases); halving the dominant-pole MIM only moved the
   peak up, and tripling the follower current did not remove it, so a non-dominant pole sits low in the
-  loop. The gain read 90 uV/e for that reason. Next: break the loop (Tian's probe between the preamp
-  output and Cf) to find the pole.
+  loop. The gain read 90 uV/e for that reason. A scratch loop break at tt (a 1 MH inductor between
+  the preamp output and Cf/krum, AC injected through 1 F on the far side) gives a crossover near
+  5 MHz with about 11 degrees of margin: the loop gain falls at 40 dB/decade from 300 kHz, the
+  Krummenacher transconductance (zero near 1.8 MHz) sits inside the loop's band as R4 warned, and the
+  amplifier's unity-gain frequency is only about 25 MHz instead of the 100 MHz or more planned.
+  Next: find why the preamp's gain-bandwidth is low (x-node load, input-pair gm), then set it against
+  I_K, and measure with Tian's probe in the loop bench.
