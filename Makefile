@@ -1,14 +1,11 @@
-# popfe: charge-sensitive readout channel on SKY130.
-#   make netlists   xschem leaf cells -> build/netlist/*.spice
-#   make  / make sim  the main job: the hit train at typical, both modes, figures printed
-#   make check      the whole test: netlists, signoff run on every configuration, pending list
+#   make            the main job: the hit train at typical, both modes, figures printed
+#   make check      the whole test: netlists, measurement tests, signoff run on every configuration
 SHELL := /bin/bash
-CELLS := popfe_disc popfe_preamp popfe_krum popfe_inj
+CELLS := popfe_preamp popfe_krum popfe_inj popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim netlists check clean
+.PHONY: all sim netlists test check clean
 all: sim
 
 netlists: $(NETLISTS)
@@ -22,16 +19,18 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 
 sim: netlists
-	@test -f benches/train.spice || { echo "the train bench is not built yet (see signoff/pending)"; exit 1; }
-	signoff sim signoff/popfe.toml train --corner tt
+	signoff sim signoff/popfe.toml train --corner tt --at fast=1,0 --at ileak=0 --out build/signoff/train_tt
 
-check: netlists
+test:
+	tclsh tests/run.tcl
+
+check: netlists test
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "=== signoff run $$c"; \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).txt; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; \
-	echo "=== signoff/pending"; cat signoff/pending; exit $$rc
+	exit $$rc
 
 clean:
 	rm -rf build

@@ -1,0 +1,26 @@
+.subckt popfe_fixture avdd dvdd iref mode pd strobe vout hit vdd=1.8 fast=1
+* SUPPLIES
+vavdd avdd_source 0 {vdd}
+ravdd avdd_source avdd 1
+cavdd avdd 0 100p
+vdvdd dvdd_source 0 {vdd}
+rdvdd dvdd_source dvdd 1
+cdvdd dvdd 0 100p
+
+* REFERENCE CURRENT
+iiref 0 iref 250n
+riref iref 0 1g
+ciref iref 0 200f
+
+* CONTROLS
+vmode mode_source 0 {fast*vdd}
+rmode mode_source mode 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vstrobe strobe_source 0 0
+rstrobe strobe_source strobe 1k
+
+* LOADS
+cvout vout 0 50f
+xflop hit 0 0 0 dvdd dvdd q sky130_fd_sc_hd__dfxtp_1
+.ends

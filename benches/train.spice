@@ -1,0 +1,80 @@
+popfe train: threshold at a 1000 e pad pulse, then ten 4000 e hits 2 us apart
+.param vdd=1.8 fast=1 cdet=10f ileak=0
+.param q=1000 vthv=0.55
+.include benches/fixture.spice
+.include benches/pad.spice
+.include spice/popfe_channel.spice
+
+xfix avdd dvdd iref mode pd strobe vout hit popfe_fixture vdd={vdd} fast={fast}
+xpad in 0 popfe_pad q={q} t0=500n per=2u fs=0.1 tion=40n cdet={cdet} ileak={ileak}
+vvth vth_source 0 {vthv}
+rvth vth_source vth 10k
+cvth vth 0 100f
+xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
+
+.control
+save v(vout) v(hit) v(dvdd)
+
+* SETTLED START
+tran 0.5n 1.3u
+let base = v(vout)[0]
+meas tran idle find v(vout) at=450n
+let drift = abs(idle - base)
+if drift gt 0.5m
+  echo "error: vout moves $&drift V before the first pulse: start not settled"
+  quit 1
+end
+let gain_uv_per_e = (vecmax(v(vout)) - base)/1000*1e6
+echo "base = $&base"
+echo "gain_uv_per_e = $&gain_uv_per_e"
+set vgain = "$&gain_uv_per_e"
+
+* THRESHOLD SEARCH AT 1000 E
+* Vectors live in the plot of their run, so the bracket is carried in variables.
+let top = base + 0.1
+set vbase = "$&base"
+set vtop = "$&top"
+set vlo = "$&base"
+set vhi = "$&top"
+let logic_half = 0.5*v(dvdd)[0]
+set vhalf = "$&logic_half"
+repeat 9
+  let mid = ($vlo + $vhi)/2
+  set vmid = "$&mid"
+  alter vvth dc = $&mid
+  tran 0.5n 1.3u
+  let fired = vecmax(v(hit)) gt $vhalf
+  if fired
+    set vlo = "$vmid"
+  else
+    set vhi = "$vmid"
+  end
+end
+let lo = $vlo
+let hi = $vhi
+if lo = $vbase
+  echo "error: the 1000 e pulse fires at no threshold above the baseline"
+  quit 1
+end
+if hi = $vtop
+  echo "error: the 1000 e pulse fires at every threshold searched"
+  quit 1
+end
+let vth_mv = (lo - $vbase)*1000
+echo "vth_mv = $&vth_mv"
+
+* TRAIN OF 4000 E HITS
+alterparam q = 4000
+reset
+alter vvth dc = $vlo
+tran 0.5n 20.3u
+set wr_singlescale
+set wr_vecnames
+wrdata train.dat v(hit) v(vout)
+echo "gain_uv_per_e $vgain" > train_meta.txt
+echo "hit_threshold_v $vhalf" >> train_meta.txt
+echo "first_pulse_s 500e-9" >> train_meta.txt
+echo "period_s 2e-6" >> train_meta.txt
+echo "pulses 10" >> train_meta.txt
+.endc
+.end
