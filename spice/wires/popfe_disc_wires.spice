@@ -1,10 +1,9 @@
-* popfe_disc_wires: estimated wire capacitances of the unrouted discriminator block (estimates, not
-* extraction): each port wire to the substrate. A drawn block replaces these with its extracted loads.
+* Estimated port-wire loads to the substrate until the block is drawn and extracted.
 .subckt popfe_disc_wires vin vth hit vsub
-* vin: the preamp output wire into the pair gate, about 20 um of met1/met2
+* preamp output into the pair gate, about 20 um of met1/met2
 Cvin vin vsub 2f
-* vth: the threshold wire from the channel's vth pin to the pair gate
+* threshold wire from the channel's vth pin
 Cvth vth vsub 2f
-* hit: the output wire to the occupancy counter's flop clock pin, about 30 um
+* output to the occupancy counter's flop clock pin, about 30 um
 Chit hit vsub 3f
 .ends popfe_disc_wires

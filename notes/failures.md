@@ -18,6 +18,22 @@
   0.57 V): idd falls to 0.8 uA, hysteresis grows to 19 mV, and with vth = vref + 20 mV hit stays high
   after a pulse. Candidate fixes: a low-Vt pair of at least 8 um2 (kit 5.5 mV um mismatch), or a PMOS
   input pair.
+- **Closed: the low-input failure above.** The NMOS pair gave way to a low-Vt PMOS pair (well on its
+  tail) on an NMOS mirror with a PMOS tail; the bench now switches cleanly for vin 0.45 to 0.95 V at
+  every corner in both modes.
+- **hit stuck high at ff_hot with vin 0.45 V.** Cause: mirror loads W1 L6, long for offset, put d1 at
+  0.67 V while the low-Vt pair held its tail at only 0.70 V, so the vin half sat in triode. Fix:
+  loads W6 L2 in weak inversion (d1 0.50 V at vin 0.41 V), with the pair widened to W30 L1 so that
+  pair and loads still come to 3.3 mV at the input.
+- **Hysteresis read 25 to 35 mV on a 0.05 mV/ns ramp against 15.5 mV static.** Cause: po slews from
+  near the tail down to the inverter trip on a few nA, so the trips lag the ramp. Fix: the trips are
+  read on 0.004 mV/ns ramps (about 1.5 mV of lag), and the hysteresis current is an eighth of the tail
+  (3/14 gave 22 mV static at tt).
+- **Trips moved by up to 4.7 mV with the simulator's step.** Cause: when hit switches, hs moves the
+  tail and the pair's gate capacitance kicks the vin and vth pins through their source resistances,
+  and the trip was read on the pins. Fix: the bench reads vin and vth at their sources.
+- **Delay read 1.6 ns short.** Cause: ngspice's default reltol on the slow po edge. Fix: reltol 1e-4
+  in the bench; a 1 ns step limit agrees within 0.3 ns.
 
 ## Core (preamp, Krummenacher feedback, injector) first cut
 
