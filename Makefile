@@ -3,7 +3,7 @@
 #   make  / make sim  the main job: the hit train at typical, both modes, figures printed
 #   make check      the whole test: netlists, signoff run on every configuration, pending list
 SHELL := /bin/bash
-CELLS := popfe_disc
+CELLS := popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))

@@ -16,12 +16,33 @@ a few microseconds.
 | vbk | W=1 L=4 | 2.5 nA / 2.5 nA | Krummenacher tail I_K and its fixed-load replica |
 | vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail; stays on in power-down |
 
+The currents hold within 10% of the table at every corner, with the unit's drain near 0.4 V. They run
+high at ff_hot and low at ss_cold.
+
 | line | level at tt | window over the corners | consumer |
 |---|---|---|---|
-| vcm | 0.87 V | 0.82 to 0.90 V, at most 0.90 V at ss_cold | preamp (+) input, through its low-pass |
-| vbc | 1.07 V | 1.05 to 1.13 V at ss_cold, tracking the cascode's lower edge | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
-| vref | 0.50 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
-| vinj | 0.24 V | 0.22 to 0.27 V | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
+| vcm | 0.85 V | 0.81 to 0.90 V, at most 0.90 V at every corner | preamp (+) input, through its low-pass |
+| vbc | 1.04 V | 0.99 to 1.10 V, at most 1.13 V at ss_cold; at least 70 mV above the input device's saturation edge in fast mode | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
+| vref | 0.48 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
+| vinj | 0.24 V | 0.23 to 0.26 V | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
+
+vcm follows the NMOS threshold: it is highest at the ss corners and lowest at the ff corners, where
+the preamp's input device needs the least headroom. vbc is made from vcm through a replica of the
+input device and its cascode, so its margin above the saturation edge holds within about 40 mV over
+the corners. The margin is larger in slow mode, where the input devices run at a third of the current.
+
+## Pins and supply
+
+| pin | level | notes |
+|---|---|---|
+| iref | about 0.6 V | 250 nA into the pin, always sunk, also in power-down |
+| mode, pd | dvdd logic | decoded by kit inverters on dvdd and dvss |
+| vsub | | touches no device |
+
+The bank draws 0.52 uA (fast) and 0.44 uA (slow) from avdd at tt, 0.77 and 0.70 uA with iref. In
+power-down it draws 0.43 uA with iref, for the master and the voltage lines. The current lines settle
+within 3.7 us of pd falling (unit currents within 2%), and a mode toggle moves vref by less than
+0.01 mV.
 
 The pd and mode pins are digital (dvdd levels); popfe_bias decodes them with kit inverters. popfe_krum
 and popfe_disc take pd directly.

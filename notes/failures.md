@@ -42,3 +42,24 @@
   amplifier's unity-gain frequency is only about 25 MHz instead of the 100 MHz or more planned.
   Next: find why the preamp's gain-bandwidth is low (x-node load, input-pair gm), then set it against
   I_K, and measure with Tian's probe in the loop bench.
+
+## popfe_bias (bias bank)
+
+- **The first cut was labels with no wires and never netlisted.** Cause: the drawing was begun as a
+  list of devices and pin labels. Fix: redrawn as columns joined by wires (master, voltage lines,
+  decode, current lines), labels only for ports and the master gate lines pgv, pgc, iref, pdi and
+  modeb; 3-terminal kit symbols carry the body as an attribute, since a pin that lies on a wire's
+  interior joins that net in xschem (a 4-terminal symbol's body pin on a gate bus would).
+- **vbc by a knee replica swung by 0.5 V over the corners.** Cause: a second input-device copy run at
+  a fixed fraction of the follower's current sets its drain on the steep part of its curve. Fix: vbc is
+  a diode-connected cascode replica sitting on the source of an input-device copy that follows vcm.
+- **vbc sat 90 to 120 mV below the input device's saturation edge.** Cause: one W0.42 L1 or W1 L2
+  replica at 25 nA is at too low a current density to stand for the cascode at 1.75 uA. Fix: eight
+  W0.42 L2 in series and the follower at 12.5 nA: 75 to 110 mV above the edge at every corner.
+- **vinj read 0.22 V.** Cause: the low-Vt follower was sized against a vcm of 0.87 V; vcm came out at
+  0.85 V. Fix: three W0.42 L10 in place of four, 0.23 to 0.26 V.
+- **vbs read 140 pA.** Cause: the 8-high PMOS stack passes more than an eighth of its unit current (the
+  top device's drain sits far from the source). Fix: 22 diode units in place of 16.
+- **vcm cannot meet both 0.82 and 0.90 V.** Cause: the long diode near its zero-TC point still moves
+  88 mV between ss and ff with the threshold. Fix: centred for margin on the 0.90 V row (0.889 V at
+  ss_hot), so ff reads 0.815 V; the line table's lower edge is 0.81 V.
