@@ -24,7 +24,7 @@ xwires vbn vbc vbf vbk vbs vbd vcm vref vinj 0 popfe_bias_wires
 .include $ROOT/spice/wires/popfe_bias_wires.spice
 
 * CURRENT-LINE CONSUMERS
-* Unit mirrors with their drains held at 0.4 V; each group is read through its source.
+* unit mirrors, drains at 0.4 V
 vdn dn 0 0.4
 xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=35
 vdf df 0 0.4
@@ -37,7 +37,7 @@ vds ds 0 0.4
 xus ds vbs 0 0 sky130_fd_pr__nfet_01v8 L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
 
 * VBC CONSUMERS
-* The preamp's input devices, gates at vcm, on an ideal tail and under their cascodes.
+* preamp input devices on an ideal tail
 itail tail 0 {itail}
 xin1 s1 vcm tail 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
 xin2 s2 vcm tail 0 sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
@@ -47,19 +47,19 @@ vx1 x1 0 {vdd-0.6}
 vx2 x2 0 {vdd-0.6}
 
 * VOLTAGE-LINE CONSUMERS
-* vcm: the (+) gate behind its filter
+* vcm: (+) gate behind its filter
 xgcm avdd vcm avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 ccm vcm 0 50f
-* vref: Krummenacher pair and servo sense gates
+* vref: pair and servo gates
 xgr1 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgr2 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgr3 0 vref 0 0 sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vinj: the injector's far plate and its open switch
+* vinj: far plate and open switch
 xsw vinj 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cinj vinj 0 3f
 
 * KNOWN CASE
-* A 1 us RC stepped with pd's release is within 2% of its end after ln(50) us = 3.912 us.
+* A 1 us RC stepped with pd's release comes within 2% after ln(50) us = 3.912 us.
 vck ck0 0 pwl(0 0 {tpd} 0 {tpd+1n} 1)
 rck ck0 ck 1meg
 cck ck 0 1p
@@ -72,9 +72,9 @@ vfast fst 0 {fast}
 .option method=gear
 .control
 set num_threads=1
-tran 5n 18u 0 10n
+tran 5n 25u 0 10n
 
-* unit currents in nA, supply currents in uA
+* unit currents (nA), supplies (uA)
 let in_vbn = -i(vdn)/35*1e9
 let in_vbf = -i(vdf)/15*1e9
 let in_vbd = -i(vdd0)/12*1e9
@@ -115,11 +115,14 @@ meas tran m_vcm_pd avg v(vcm) from=3u to=3.9u
 meas tran m_vref_pd avg v(vref) from=3u to=3.9u
 
 * MODE TOGGLE
-meas tran m_vref_hi max v(vref) from=15u to=18u
-meas tran m_vref_lo min v(vref) from=15u to=18u
+meas tran m_vref_hi max v(vref) from=15u to=25u
+meas tran m_vref_lo min v(vref) from=15u to=25u
+meas tran m_vbn_t avg in_vbn from=24u to=25u
+meas tran m_vbf_t avg in_vbf from=24u to=25u
+meas tran m_vbd_t avg in_vbd from=24u to=25u
 
 * SETTLING AFTER PD FALLS
-* The last time each line is outside its band (2% of a current, 2 mV of a voltage) after pd falls.
+* Settled is the last time a line leaves its band: 2% of a current, 2 mV of a voltage.
 let tpd = 4e-6
 let win = (time gt tpd)*(time lt 13e-6)
 let sv = vector(9)
@@ -138,6 +141,12 @@ let settle_vbn_us = sv[0]
 let settle_vbf_us = sv[1]
 let settle_vbd_us = sv[2]
 let settle_vbk_us = sv[3]
+let wt = (time gt 15e-6)
+let st = vector(3)
+let st[0] = vecmax(time*wt*(abs(in_vbn-m_vbn_t) gt 0.02*m_vbn_t))
+let st[1] = vecmax(time*wt*(abs(in_vbf-m_vbf_t) gt 0.02*m_vbf_t))
+let st[2] = vecmax(time*wt*(abs(in_vbd-m_vbd_t) gt 0.02*m_vbd_t))
+let settle_mode_us = (vecmax(st)-15e-6)*1e6
 let settle_check_us = (vecmax(time*win*(abs(ck-m_ck) gt 0.02*m_ck))-tpd)*1e6
 
 * The settling measure must read the RC's 3.912 us, or none of its figures is printed.
@@ -155,7 +164,7 @@ let vbf_err_pct = abs(m_vbf/target_vbf-1)*100
 let vbd_err_pct = abs(m_vbd/target_vbd-1)*100
 let vbk_err_pct = abs(m_vbk/2.5-1)*100
 let vbs_err_pct = abs(m_vbs/0.1-1)*100
-* vbc's margin: the input device's drain-source voltage above its saturation voltage
+* vbc margin: input device's vds above vdsat
 let vbc_margin_v = m_s1-m_tail-m_vdsat
 let cascode_vds_v = m_x1-m_s1
 let vref_kick_mv = (m_vref_hi-m_vref_lo)*1e3
@@ -192,6 +201,7 @@ echo "settle_vbf_us = $&settle_vbf_us"
 echo "settle_vbd_us = $&settle_vbd_us"
 echo "settle_vbk_us = $&settle_vbk_us"
 echo "settle_check_us = $&settle_check_us"
+echo "settle_mode_us = $&settle_mode_us"
 echo "vref_kick_mv = $&vref_kick_mv"
 .endc
 .end

@@ -14,7 +14,7 @@ a few microseconds.
 | vbf | W=1 L=2 | 100 nA / 37 nA | preamp follower sink, 15 units (1.5 / 0.55 uA) |
 | vbd | W=1 L=2 | 100 nA / 50 nA | discriminator, 12 units at most (1.2 / 0.6 uA) |
 | vbk | W=1 L=4 | 2.5 nA / 2.5 nA | Krummenacher tail I_K and its fixed-load replica |
-| vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail; stays on in power-down |
+| vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail (stays on in power-down) |
 
 The currents hold within 10% of the table at every corner, with the unit's drain near 0.4 V. They run
 high at ff_hot and low at ss_cold.
@@ -22,7 +22,7 @@ high at ff_hot and low at ss_cold.
 | line | level at tt | window over the corners | consumer |
 |---|---|---|---|
 | vcm | 0.85 V | 0.81 to 0.90 V, at most 0.90 V at every corner | preamp (+) input, through its low-pass |
-| vbc | 1.04 V | 0.99 to 1.10 V, at most 1.13 V at ss_cold; at least 70 mV above the input device's saturation edge in fast mode | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
+| vbc | 1.04 V | 0.99 to 1.10 V (at most 1.13 V at ss_cold), 70 mV or more above the input device's saturation edge | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
 | vref | 0.48 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
 | vinj | 0.24 V | 0.23 to 0.26 V | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
 
@@ -41,8 +41,8 @@ the corners. The margin is larger in slow mode, where the input devices run at a
 
 The bank draws 0.52 uA (fast) and 0.44 uA (slow) from avdd at tt, 0.77 and 0.70 uA with iref. In
 power-down it draws 0.43 uA with iref, for the master and the voltage lines. The current lines settle
-within 3.7 us of pd falling (unit currents within 2%), and a mode toggle moves vref by less than
-0.01 mV.
+within 3.8 us of pd falling and within 2.6 us of a mode toggle (unit currents within 2%). A mode
+toggle moves vref by less than 0.01 mV.
 
 The pd and mode pins are digital (dvdd levels); popfe_bias decodes them with kit inverters. popfe_krum
 and popfe_disc take pd directly.
