@@ -61,6 +61,7 @@ T {pd switch} 660 1880 0 0 0.2 0.2 {}
 T {vbn diode: one consumer} 660 2040 0 0 0.2 0.2 {}
 T {unit W1 L2, 100 nA fast} 660 2056 0 0 0.2 0.2 {}
 T {on in slow mode} 1060 2040 0 0 0.2 0.2 {}
+T {L2: off on the line} 1060 2056 0 0 0.2 0.2 {}
 T {2 more units in slow} 1060 2160 0 0 0.2 0.2 {}
 T {mode: 33 nA a unit} 1060 2176 0 0 0.2 0.2 {}
 T {pd pull-down} 1460 2040 0 0 0.2 0.2 {}
@@ -70,9 +71,11 @@ T {pd switch} 2420 1880 0 0 0.2 0.2 {}
 T {fast leg: 2 units} 2020 1680 0 0 0.2 0.2 {}
 T {25 nA} 2020 1696 0 0 0.2 0.2 {}
 T {on in fast mode} 2020 1760 0 0 0.2 0.2 {}
+T {L2: off on a leg node} 2020 1776 0 0 0.2 0.2 {}
 T {vbf diode: one unit} 2420 2040 0 0 0.2 0.2 {}
 T {100 nA fast} 2420 2056 0 0 0.2 0.2 {}
 T {on in slow mode} 2820 2040 0 0 0.2 0.2 {}
+T {L2: off on the line} 2820 2056 0 0 0.2 0.2 {}
 T {1 more unit in slow} 2820 2160 0 0 0.2 0.2 {}
 T {mode: 37.5 nA a unit} 2820 2176 0 0 0.2 0.2 {}
 T {pd pull-down} 3220 2040 0 0 0.2 0.2 {}
@@ -82,6 +85,7 @@ T {pd switch} 4180 1880 0 0 0.2 0.2 {}
 T {fast leg: 4 units} 3780 1680 0 0 0.2 0.2 {}
 T {50 nA} 3780 1696 0 0 0.2 0.2 {}
 T {on in fast mode} 3780 1760 0 0 0.2 0.2 {}
+T {L2: off on a leg node} 3780 1776 0 0 0.2 0.2 {}
 T {vbd diode: one unit} 4180 2040 0 0 0.2 0.2 {}
 T {100 / 50 nA} 4180 2056 0 0 0.2 0.2 {}
 T {pd pull-down} 4580 2040 0 0 0.2 0.2 {}
@@ -177,7 +181,7 @@ C {lab_pin.sym} 520 1700 0 0 {name=l18 sig_type=std_logic lab=pgc}
 C {sky130_fd_pr/pfet3_01v8.sym} 560 1900 0 0 {name=MSvbn L=0.5 W=1 body=avdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1900 0 0 {name=l19 sig_type=std_logic lab=pdi}
 C {sky130_fd_pr/nfet3_01v8.sym} 560 2060 0 0 {name=MDvbn L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 960 2060 0 0 {name=MSSvbn L=0.5 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 960 2060 0 0 {name=MSSvbn L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 960 2180 0 0 {name=MDSvbn L=2 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 2060 0 0 {name=l20 sig_type=std_logic lab=modeb}
 C {sky130_fd_pr/nfet3_01v8.sym} 1360 2060 0 0 {name=MZvbn L=4 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -189,10 +193,10 @@ C {sky130_fd_pr/pfet3_01v8.sym} 2320 1900 0 0 {name=MSvbf L=0.5 W=1 body=avdd nf
 C {lab_pin.sym} 2280 1900 0 0 {name=l23 sig_type=std_logic lab=pdi}
 C {sky130_fd_pr/pfet3_01v8.sym} 1920 1700 0 0 {name=MFvbf L=4 W=1 body=avdd nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1700 0 0 {name=l24 sig_type=std_logic lab=pgc}
-C {sky130_fd_pr/pfet3_01v8.sym} 1920 1780 0 0 {name=MSFvbf L=0.5 W=0.42 body=avdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 1920 1780 0 0 {name=MSFvbf L=2 W=0.42 body=avdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1780 0 0 {name=l25 sig_type=std_logic lab=modeb}
 C {sky130_fd_pr/nfet3_01v8.sym} 2320 2060 0 0 {name=MDvbf L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8.sym} 2720 2060 0 0 {name=MSSvbf L=0.5 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2720 2060 0 0 {name=MSSvbf L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 2720 2180 0 0 {name=MDSvbf L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2680 2060 0 0 {name=l26 sig_type=std_logic lab=modeb}
 C {sky130_fd_pr/nfet3_01v8.sym} 3120 2060 0 0 {name=MZvbf L=4 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -204,7 +208,7 @@ C {sky130_fd_pr/pfet3_01v8.sym} 4080 1900 0 0 {name=MSvbd L=0.5 W=1 body=avdd nf
 C {lab_pin.sym} 4040 1900 0 0 {name=l29 sig_type=std_logic lab=pdi}
 C {sky130_fd_pr/pfet3_01v8.sym} 3680 1700 0 0 {name=MFvbd L=4 W=1 body=avdd nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3640 1700 0 0 {name=l30 sig_type=std_logic lab=pgc}
-C {sky130_fd_pr/pfet3_01v8.sym} 3680 1780 0 0 {name=MSFvbd L=0.5 W=0.42 body=avdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 3680 1780 0 0 {name=MSFvbd L=2 W=0.42 body=avdd nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3640 1780 0 0 {name=l31 sig_type=std_logic lab=modeb}
 C {sky130_fd_pr/nfet3_01v8.sym} 4080 2060 0 0 {name=MDvbd L=2 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 4480 2060 0 0 {name=MZvbd L=4 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
