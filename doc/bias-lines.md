@@ -44,5 +44,13 @@ power-down it draws 0.43 uA with iref, for the master and the voltage lines. The
 within 3.8 us of pd falling and within 2.6 us of a mode toggle (unit currents within 2%). A mode
 toggle moves vref by less than 0.01 mV.
 
+## Mismatch
+
+At tt (30 samples) the unit currents spread by 9 to 11% (one sigma), vref by 4.2 mV, vcm by 11 mV,
+vinj by 9 mV and vbc's margin by 11 mV. Most of the current spread comes from the two-unit (8 um2)
+devices of the master chain, which every line of a master shares, and the rest from each line's
+single diode unit. vref's 4.2 mV exceeds the 3 mV that the offset budget gives the vref and vth
+lines together.
+
 The pd and mode pins are digital (dvdd levels); popfe_bias decodes them with kit inverters. popfe_krum
 and popfe_disc take pd directly.
