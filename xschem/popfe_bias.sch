@@ -8,95 +8,95 @@ T {popfe_bias} -320 -300 0 0 0.6 0.6 {}
 T {iref feeds a master that pd and mode never switch: vbs and the voltage lines hang on it.} -320 -220 0 0 0.3 0.3 {}
 T {The current lines are cut and pulled to avss in pd; mode switches leg and diode units.} -320 -180 0 0 0.3 0.3 {}
 T {MASTER} -160 -100 0 0 0.4 0.4 {}
-T {iref diode} 0 880 0 0 0.2 0.2 {}
-T {20 units of 12.5 nA} 0 896 0 0 0.2 0.2 {}
-T {voltage master feed} 400 880 0 0 0.2 0.2 {}
-T {25 nA} 400 896 0 0 0.2 0.2 {}
-T {voltage master} 400 80 0 0 0.2 0.2 {}
-T {12.5 nA a unit} 400 96 0 0 0.2 0.2 {}
-T {never switched} 400 112 0 0 0.2 0.2 {}
-T {current master feed} 800 880 0 0 0.2 0.2 {}
-T {25 nA} 800 896 0 0 0.2 0.2 {}
-T {current master} 800 80 0 0 0.2 0.2 {}
-T {its own diode keeps} 800 96 0 0 0.2 0.2 {}
-T {leg switching off pgv} 800 112 0 0 0.2 0.2 {}
+T {iref diode} 30 880 0 0 0.2 0.2 {}
+T {20 units of 12.5 nA} 30 896 0 0 0.2 0.2 {}
+T {voltage master feed} 430 880 0 0 0.2 0.2 {}
+T {25 nA} 430 896 0 0 0.2 0.2 {}
+T {voltage master} 430 80 0 0 0.2 0.2 {}
+T {12.5 nA a unit} 430 96 0 0 0.2 0.2 {}
+T {never switched} 430 112 0 0 0.2 0.2 {}
+T {current master feed} 830 880 0 0 0.2 0.2 {}
+T {25 nA} 830 896 0 0 0.2 0.2 {}
+T {current master} 830 80 0 0 0.2 0.2 {}
+T {its own diode keeps} 830 96 0 0 0.2 0.2 {}
+T {leg switching off pgv} 830 112 0 0 0.2 0.2 {}
 T {VOLTAGE LINES} 1040 -100 0 0 0.4 0.4 {}
-T {vbs feed: 8 master units} 1200 80 0 0 0.2 0.2 {}
-T {in series, about 1.6 nA} 1200 96 0 0 0.2 0.2 {}
-T {vbs diode: 22 consumer} 1200 990 0 0 0.2 0.2 {}
-T {units, 100 pA each} 1200 1006 0 0 0.2 0.2 {}
-T {vcm feed: 25 nA} 1600 80 0 0 0.2 0.2 {}
-T {vcm diode: 14 x W0.42 L10 in series,} 1600 290 0 0 0.2 0.2 {}
-T {one long device near its zero-TC point:} 1600 306 0 0 0.2 0.2 {}
-T {0.85 V at tt, 0.89 V at most (ss).} 1600 322 0 0 0.2 0.2 {}
-T {L10 pieces keep W0.42 out of the} 1600 338 0 0 0.2 0.2 {}
-T {L16-20 bin that aborts ss runs.} 1600 354 0 0 0.2 0.2 {}
-T {vref feed: 37.5 nA} 2450 80 0 0 0.2 0.2 {}
-T {vref diode W2 L1} 2450 280 0 0 0.2 0.2 {}
-T {0.48 V at tt} 2450 296 0 0 0.2 0.2 {}
-T {0.42 to 0.52 V} 2450 312 0 0 0.2 0.2 {}
-T {vbc feed: 25 nA} 2850 80 0 0 0.2 0.2 {}
-T {cascode replica: 8 x W0.42 L2 in series,} 2850 290 0 0 0.2 0.2 {}
-T {diode-connected, on the tail replica.} 2850 306 0 0 0.2 0.2 {}
-T {Scaled from the preamp cascode (W2 L0.5)} 2850 322 0 0 0.2 0.2 {}
-T {so vbc sits 75 to 110 mV above the} 2850 338 0 0 0.2 0.2 {}
-T {input device's saturation edge.} 2850 354 0 0 0.2 0.2 {}
-T {input-device copy W1 L0.3,} 3250 980 0 0 0.2 0.2 {}
-T {follower from vcm: 12.5 nA} 3250 996 0 0 0.2 0.2 {}
-T {tail replica sink} 3650 980 0 0 0.2 0.2 {}
-T {37.5 nA} 3650 996 0 0 0.2 0.2 {}
-T {vinj follower: 3 x W0.42 L10} 4100 190 0 0 0.2 0.2 {}
-T {low-Vt in series, gates at vcm;} 4100 206 0 0 0.2 0.2 {}
-T {near its zero-TC density at} 4100 222 0 0 0.2 0.2 {}
-T {25 nA: 0.23 to 0.26 V} 4100 238 0 0 0.2 0.2 {}
-T {sink: 25 nA} 4100 600 0 0 0.2 0.2 {}
+T {vbs feed: 8 master units} 1230 80 0 0 0.2 0.2 {}
+T {in series, about 1.6 nA} 1230 96 0 0 0.2 0.2 {}
+T {vbs diode: 22 consumer} 1230 990 0 0 0.2 0.2 {}
+T {units, 100 pA each} 1230 1006 0 0 0.2 0.2 {}
+T {vcm feed: 25 nA} 1630 80 0 0 0.2 0.2 {}
+T {vcm diode: 14 x W0.42 L10 in series,} 1630 290 0 0 0.2 0.2 {}
+T {one long device near its zero-TC point:} 1630 306 0 0 0.2 0.2 {}
+T {0.85 V at tt, 0.89 V at most (ss).} 1630 322 0 0 0.2 0.2 {}
+T {L10 pieces keep W0.42 out of the} 1630 338 0 0 0.2 0.2 {}
+T {L16-20 bin that aborts ss runs.} 1630 354 0 0 0.2 0.2 {}
+T {vref feed: 37.5 nA} 2480 80 0 0 0.2 0.2 {}
+T {vref diode W2 L1} 2480 280 0 0 0.2 0.2 {}
+T {0.48 V at tt} 2480 296 0 0 0.2 0.2 {}
+T {0.42 to 0.52 V} 2480 312 0 0 0.2 0.2 {}
+T {vbc feed: 25 nA} 2880 80 0 0 0.2 0.2 {}
+T {cascode replica: 8 x W0.42 L2 in series,} 2880 290 0 0 0.2 0.2 {}
+T {diode-connected, on the tail replica.} 2880 306 0 0 0.2 0.2 {}
+T {Scaled from the preamp cascode (W2 L0.5)} 2880 322 0 0 0.2 0.2 {}
+T {so vbc sits 75 to 110 mV above the} 2880 338 0 0 0.2 0.2 {}
+T {input device's saturation edge.} 2880 354 0 0 0.2 0.2 {}
+T {input-device copy W1 L0.3,} 3280 980 0 0 0.2 0.2 {}
+T {follower from vcm: 12.5 nA} 3280 996 0 0 0.2 0.2 {}
+T {tail replica sink} 3680 980 0 0 0.2 0.2 {}
+T {37.5 nA} 3680 996 0 0 0.2 0.2 {}
+T {vinj follower: 3 x W0.42 L10} 4380 190 0 0 0.2 0.2 {}
+T {low-Vt in series, gates at vcm;} 4380 206 0 0 0.2 0.2 {}
+T {near its zero-TC density at} 4380 222 0 0 0.2 0.2 {}
+T {25 nA: 0.23 to 0.26 V} 4380 238 0 0 0.2 0.2 {}
+T {sink: 25 nA} 4380 600 0 0 0.2 0.2 {}
 T {DECODE} -160 1500 0 0 0.4 0.4 {}
 T {kit inverters: pdi is pd buffered} -200 1830 0 0 0.2 0.2 {}
 T {modeb: low in fast mode} -200 1990 0 0 0.2 0.2 {}
 T {vsub touches no device (NMOS in deep n-well)} -300 2290 0 0 0.2 0.2 {}
 T {CURRENT LINES} 500 1500 0 0 0.4 0.4 {}
-T {vbn leg: 8 units} 660 1680 0 0 0.2 0.2 {}
-T {100 nA in both modes} 660 1696 0 0 0.2 0.2 {}
-T {pd switch} 660 1880 0 0 0.2 0.2 {}
-T {vbn diode: one consumer} 660 2040 0 0 0.2 0.2 {}
-T {unit W1 L2, 100 nA fast} 660 2056 0 0 0.2 0.2 {}
-T {on in slow mode} 1060 2040 0 0 0.2 0.2 {}
-T {L2: off on the line} 1060 2056 0 0 0.2 0.2 {}
-T {2 more units in slow} 1060 2160 0 0 0.2 0.2 {}
-T {mode: 33 nA a unit} 1060 2176 0 0 0.2 0.2 {}
-T {pd pull-down} 1460 2040 0 0 0.2 0.2 {}
-T {L4: off on an nA line} 1460 2056 0 0 0.2 0.2 {}
-T {vbf leg: 6 units, 75 nA} 2420 1680 0 0 0.2 0.2 {}
-T {pd switch} 2420 1880 0 0 0.2 0.2 {}
-T {fast leg: 2 units} 2020 1680 0 0 0.2 0.2 {}
-T {25 nA} 2020 1696 0 0 0.2 0.2 {}
-T {on in fast mode} 2020 1760 0 0 0.2 0.2 {}
-T {L2: off on a leg node} 2020 1776 0 0 0.2 0.2 {}
-T {vbf diode: one unit} 2420 2040 0 0 0.2 0.2 {}
-T {100 nA fast} 2420 2056 0 0 0.2 0.2 {}
-T {on in slow mode} 2820 2040 0 0 0.2 0.2 {}
-T {L2: off on the line} 2820 2056 0 0 0.2 0.2 {}
-T {1 more unit in slow} 2820 2160 0 0 0.2 0.2 {}
-T {mode: 37.5 nA a unit} 2820 2176 0 0 0.2 0.2 {}
-T {pd pull-down} 3220 2040 0 0 0.2 0.2 {}
-T {L4: off on an nA line} 3220 2056 0 0 0.2 0.2 {}
-T {vbd leg: 4 units, 50 nA} 4180 1680 0 0 0.2 0.2 {}
-T {pd switch} 4180 1880 0 0 0.2 0.2 {}
-T {fast leg: 4 units} 3780 1680 0 0 0.2 0.2 {}
-T {50 nA} 3780 1696 0 0 0.2 0.2 {}
-T {on in fast mode} 3780 1760 0 0 0.2 0.2 {}
-T {L2: off on a leg node} 3780 1776 0 0 0.2 0.2 {}
-T {vbd diode: one unit} 4180 2040 0 0 0.2 0.2 {}
-T {100 / 50 nA} 4180 2056 0 0 0.2 0.2 {}
-T {pd pull-down} 4580 2040 0 0 0.2 0.2 {}
-T {L4: off on an nA line} 4580 2056 0 0 0.2 0.2 {}
-T {vbk leg: 2 units} 5140 1680 0 0 0.2 0.2 {}
-T {25 nA in both modes} 5140 1696 0 0 0.2 0.2 {}
-T {pd switch} 5140 1880 0 0 0.2 0.2 {}
-T {vbk diode: 10 consumer} 5140 2040 0 0 0.2 0.2 {}
-T {units W1 L4, 2.5 nA each} 5140 2056 0 0 0.2 0.2 {}
-T {pd pull-down} 5540 2040 0 0 0.2 0.2 {}
-T {L4: off on an nA line} 5540 2056 0 0 0.2 0.2 {}
+T {vbn leg: 8 units} 690 1680 0 0 0.2 0.2 {}
+T {100 nA in both modes} 690 1696 0 0 0.2 0.2 {}
+T {pd switch} 690 1880 0 0 0.2 0.2 {}
+T {vbn diode: one consumer} 690 2040 0 0 0.2 0.2 {}
+T {unit W1 L2, 100 nA fast} 690 2056 0 0 0.2 0.2 {}
+T {on in slow mode} 1090 2040 0 0 0.2 0.2 {}
+T {L2: off on the line} 1090 2056 0 0 0.2 0.2 {}
+T {2 more units in slow} 1090 2160 0 0 0.2 0.2 {}
+T {mode: 33 nA a unit} 1090 2176 0 0 0.2 0.2 {}
+T {pd pull-down} 1490 2040 0 0 0.2 0.2 {}
+T {L4: off on an nA line} 1490 2056 0 0 0.2 0.2 {}
+T {vbf leg: 6 units, 75 nA} 2450 1680 0 0 0.2 0.2 {}
+T {pd switch} 2450 1880 0 0 0.2 0.2 {}
+T {fast leg: 2 units} 2050 1680 0 0 0.2 0.2 {}
+T {25 nA} 2050 1696 0 0 0.2 0.2 {}
+T {on in fast mode} 2050 1760 0 0 0.2 0.2 {}
+T {L2: off on a leg node} 2050 1776 0 0 0.2 0.2 {}
+T {vbf diode: one unit} 2450 2040 0 0 0.2 0.2 {}
+T {100 nA fast} 2450 2056 0 0 0.2 0.2 {}
+T {on in slow mode} 2850 2040 0 0 0.2 0.2 {}
+T {L2: off on the line} 2850 2056 0 0 0.2 0.2 {}
+T {1 more unit in slow} 2850 2160 0 0 0.2 0.2 {}
+T {mode: 37.5 nA a unit} 2850 2176 0 0 0.2 0.2 {}
+T {pd pull-down} 3250 2040 0 0 0.2 0.2 {}
+T {L4: off on an nA line} 3250 2056 0 0 0.2 0.2 {}
+T {vbd leg: 4 units, 50 nA} 4210 1680 0 0 0.2 0.2 {}
+T {pd switch} 4210 1880 0 0 0.2 0.2 {}
+T {fast leg: 4 units} 3810 1680 0 0 0.2 0.2 {}
+T {50 nA} 3810 1696 0 0 0.2 0.2 {}
+T {on in fast mode} 3810 1760 0 0 0.2 0.2 {}
+T {L2: off on a leg node} 3810 1776 0 0 0.2 0.2 {}
+T {vbd diode: one unit} 4210 2040 0 0 0.2 0.2 {}
+T {100 / 50 nA} 4210 2056 0 0 0.2 0.2 {}
+T {pd pull-down} 4610 2040 0 0 0.2 0.2 {}
+T {L4: off on an nA line} 4610 2056 0 0 0.2 0.2 {}
+T {vbk leg: 2 units} 5170 1680 0 0 0.2 0.2 {}
+T {25 nA in both modes} 5170 1696 0 0 0.2 0.2 {}
+T {pd switch} 5170 1880 0 0 0.2 0.2 {}
+T {vbk diode: 10 consumer} 5170 2040 0 0 0.2 0.2 {}
+T {units W1 L4, 2.5 nA each} 5170 2056 0 0 0.2 0.2 {}
+T {pd pull-down} 5570 2040 0 0 0.2 0.2 {}
+T {L4: off on an nA line} 5570 2056 0 0 0.2 0.2 {}
 C {iopin.sym} -320 0 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -320 1160 0 1 {name=p2 lab=avss}
 C {sky130_fd_pr/nfet3_01v8.sym} -100 900 0 0 {name=MREF L=4 W=1 body=avss nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
@@ -155,13 +155,13 @@ C {lab_pin.sym} 3110 1000 0 0 {name=l8 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/nfet3_01v8.sym} 3550 1000 0 0 {name=MTvbc L=4 W=1 body=avss nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3510 1000 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {iopin.sym} 3850 200 0 0 {name=p7 lab=vbc}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4000 200 0 0 {name=MJ1 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4000 300 0 0 {name=MJ2 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4000 400 0 0 {name=MJ3 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3960 200 0 0 {name=l10 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet3_01v8.sym} 4000 620 0 0 {name=MTvinj L=4 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3960 620 0 0 {name=l11 sig_type=std_logic lab=iref}
-C {iopin.sym} 4300 520 0 0 {name=p8 lab=vinj}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 200 0 0 {name=MJ1 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 300 0 0 {name=MJ2 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 400 0 0 {name=MJ3 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4210 200 0 0 {name=l10 sig_type=std_logic lab=vcm}
+C {sky130_fd_pr/nfet3_01v8.sym} 4250 620 0 0 {name=MTvinj L=4 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4210 620 0 0 {name=l11 sig_type=std_logic lab=iref}
+C {iopin.sym} 4550 520 0 0 {name=p8 lab=vinj}
 C {lab_pin.sym} -320 1600 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -320 2360 0 1 {name=l13 sig_type=std_logic lab=avss}
 C {iopin.sym} -320 1800 0 1 {name=p9 lab=pd}
@@ -360,17 +360,17 @@ N 3450 1080 3170 1080 {}
 N 3530 1000 3510 1000 {}
 N 3570 1030 3570 1160 {}
 N 2770 200 3850 200 {}
-N 4020 230 4020 270 {}
-N 3980 200 3980 300 {}
-N 4020 330 4020 370 {}
-N 3980 300 3980 400 {}
-N 4020 170 4020 0 {}
-N 3980 200 3960 200 {}
-N 4020 430 4020 520 {}
-N 4020 520 4020 590 {}
-N 3980 620 3960 620 {}
-N 4020 650 4020 1160 {}
-N 4020 520 4300 520 {}
+N 4270 230 4270 270 {}
+N 4230 200 4230 300 {}
+N 4270 330 4270 370 {}
+N 4230 300 4230 400 {}
+N 4270 170 4270 0 {}
+N 4230 200 4210 200 {}
+N 4270 430 4270 520 {}
+N 4270 520 4270 590 {}
+N 4230 620 4210 620 {}
+N 4270 650 4270 1160 {}
+N 4270 520 4550 520 {}
 N -320 0 320 0 {}
 N 320 0 720 0 {}
 N 720 0 1120 0 {}
@@ -378,7 +378,7 @@ N 1120 0 1520 0 {}
 N 1520 0 2370 0 {}
 N 2370 0 2770 0 {}
 N 2770 0 3170 0 {}
-N 3170 0 4020 0 {}
+N 3170 0 4270 0 {}
 N -320 1160 -80 1160 {}
 N -80 1160 320 1160 {}
 N 320 1160 720 1160 {}
@@ -386,7 +386,7 @@ N 720 1160 1120 1160 {}
 N 1120 1160 1920 1160 {}
 N 1920 1160 2370 1160 {}
 N 2370 1160 3570 1160 {}
-N 3570 1160 4020 1160 {}
+N 3570 1160 4270 1160 {}
 N -320 1800 -200 1800 {}
 N -120 1800 -40 1800 {}
 N 40 1800 80 1800 {}
