@@ -155,6 +155,14 @@ if abs(settle_check_us-3.912) gt 0.05
   quit 1
 end
 
+* A measure whose window missed the run reads exactly 0: stop before printing any figure.
+let ok = m_vbn*m_vbf*m_vbd*m_vbk*m_vbs*m_vcm*m_vbc*m_vref*m_vinj*m_tail*m_s1*m_vdsat*m_idd
+let ok = ok*m_idd_pd*m_vcm_pd*m_vref_pd*m_vref_hi*m_vref_lo*m_vbn_t*m_vbf_t*m_vbd_t
+if ok eq 0
+  echo "Error: a measure window missed the run"
+  quit 1
+end
+
 * FIGURES
 let target_vbn = 100*m_fast+34*(1-m_fast)
 let target_vbf = 100*m_fast+37*(1-m_fast)
