@@ -28,7 +28,7 @@ xwires vbn vbc vbf vbk vbs vbd vcm vref vinj 0 popfe_bias_wires
 vdn dn 0 0.4
 xun dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=35
 vdf df 0 0.4
-xuf df vbf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=15
+xuf df vbf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
 vdd0 dd 0 0.4
 xud dd vbd 0 0 sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12
 vdk dk 0 0.4
@@ -76,7 +76,7 @@ tran 5n 25u 0 10n
 
 * unit currents (nA), supplies (uA)
 let in_vbn = -i(vdn)/35*1e9
-let in_vbf = -i(vdf)/15*1e9
+let in_vbf = -i(vdf)/20*1e9
 let in_vbd = -i(vdd0)/12*1e9
 let in_vbk = -i(vdk)/3*1e9
 let in_vbs = -i(vds)/2*1e9

@@ -14,9 +14,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 320 -60 0 1 {name=M4 L=0.5 W=2 nf=1 mult=1 model=
 C {sky130_fd_pr/nfet_01v8.sym} 580 -60 0 0 {name=M3 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -200 0 1 {name=M5 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -200 0 0 {name=M6 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CC model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=CC model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -130 0 0 {name=MF L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=MFS L=2 W=1 nf=1 mult=15 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 40 0 0 {name=MFS L=2 W=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {iopin.sym} 680 70 0 0 {name=p1 lab=inn}
 C {iopin.sym} -100 -70 0 1 {name=p2 lab=inp}
 C {iopin.sym} 1160 -40 0 0 {name=p3 lab=out}
@@ -120,10 +120,12 @@ above the cascode at ss_cold} 100 -265 0 0 0.2 0.2 {}
 T {mirror output,
 same as M5} 640 -265 0 0 0.2 0.2 {}
 T {dominant pole at x:
-4 x 4 um MIM, tracks Cf
+4.5 x 4.5 um MIM, tracks Cf;
+sets the loop crossover below the follower pole
 over the cap corners} 815 -60 0 0 0.2 0.2 {}
 T {FOLLOWER} 940 -350 0 0 0.3 0.3 {}
 T {low-Vt: 8000 e above vref
 fits under x at ss_cold} 1020 -215 0 0 0.2 0.2 {}
-T {sink, 15 vbf units:
-1.5 uA fast, 0.55 uA slow} 1020 75 0 0 0.2 0.2 {}
+T {sink, 20 vbf units:
+2.0 uA fast, 0.74 uA slow: follower pole
+above the crossover with the disc on vout} 1020 75 0 0 0.2 0.2 {}

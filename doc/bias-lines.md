@@ -11,7 +11,7 @@ a few microseconds.
 | line | unit (nfet_01v8, body avss) | current a unit, fast / slow | consumers |
 |---|---|---|---|
 | vbn | W=1 L=2 | 100 nA / 34 nA | preamp tail, 35 units (3.5 / 1.2 uA) |
-| vbf | W=1 L=2 | 100 nA / 37 nA | preamp follower sink, 15 units (1.5 / 0.55 uA) |
+| vbf | W=1 L=2 | 100 nA / 37 nA | preamp follower sink, 20 units (2.0 / 0.74 uA) |
 | vbd | W=1 L=2 | 100 nA / 50 nA | discriminator, 12 units at most (1.2 / 0.6 uA) |
 | vbk | W=1 L=4 | 2.5 nA / 2.5 nA | Krummenacher tail I_K and its fixed-load replica |
 | vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail (stays on in power-down) |
