@@ -1,4 +1,4 @@
-.subckt popfe_fixture avdd dvdd iref mode pd strobe vout hit vdd=1.8 fast=1
+.subckt popfe_fixture avdd dvdd iref mode pd strobe vout hit vdd=1.8 fast=1 pd_from=1 pd_to=2
 * SUPPLIES
 vavdd avdd_source 0 {vdd}
 ravdd avdd_source avdd 1
@@ -15,7 +15,7 @@ ciref iref 0 200f
 * CONTROLS
 vmode mode_source 0 {fast*vdd}
 rmode mode_source mode 1k
-vpd pd_source 0 0
+vpd pd_source 0 pwl(0 0 {pd_from} 0 {pd_from+1n} {vdd} {pd_to} {vdd} {pd_to+1n} 0)
 rpd pd_source pd 1k
 vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 1k

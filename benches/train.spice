@@ -16,7 +16,7 @@ xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
 save v(vout) v(hit) v(dvdd)
 
 * SETTLED START
-tran 0.5n 1.3u
+tran 1n 1.3u 0 5n
 let base = v(vout)[0]
 meas tran idle find v(vout) at=450n
 let drift = abs(idle - base)
@@ -42,7 +42,7 @@ repeat 9
   let mid = ($vlo + $vhi)/2
   set vmid = "$&mid"
   alter vvth dc = $&mid
-  tran 0.5n 1.3u
+  tran 1n 1.3u 0 5n
   let fired = vecmax(v(hit)) gt $vhalf
   if fired
     set vlo = "$vmid"
@@ -67,7 +67,7 @@ echo "vth_mv = $&vth_mv"
 alterparam q = 4000
 reset
 alter vvth dc = $vlo
-tran 0.5n 20.3u
+tran 1n 20.3u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata train.dat v(hit) v(vout)
