@@ -14,7 +14,7 @@
   and an equal-current starved inverter whose switch point sat at po = 0.93 V, set by the weak minimum
   PMOS switch. Fix: loads W=1 L=1; starved inverter top source at a fifth of the bottom, so x falls once
   po passes about Vtn; pair at the 4 um2 minimum (W=4 L=1) to cut drain and Miller load: 12 ns.
-- **Open: at vin DC 0.55 V the tail leaves saturation in fast mode** (tail node near 0 V, pair Vgs about
+- **At vin DC 0.55 V the tail left saturation in fast mode** (tail node near 0 V, pair Vgs about
   0.57 V): idd falls to 0.8 uA, hysteresis grows to 19 mV, and with vth = vref + 20 mV hit stays high
   after a pulse. Candidate fixes: a low-Vt pair of at least 8 um2 (kit 5.5 mV um mismatch), or a PMOS
   input pair.
@@ -35,7 +35,7 @@
 - **Delay read 1.6 ns short.** Cause: ngspice's default reltol on the slow po edge. Fix: reltol 1e-4
   in the bench; a 1 ns step limit agrees within 0.3 ns.
 
-## Core (preamp, Krummenacher feedback, injector) first cut
+## Core (preamp, Krummenacher feedback, injector)
 
 - **The pad model delivered 19.5 times its charge.** Cause: PULSE with a width of 0 takes the default
   width (tstop), so the spike stayed at its peak. Fix: width 1 fs; the charge was checked by integrating
@@ -44,20 +44,41 @@
   reverse junctions (with ngspice's gmin) charged the filter node through a resistor of hundreds of
   GOhm. Fix: each pseudo-resistor PMOS has its well tied to its own source.
 - **The preamp tail left saturation (tail node 58 mV).** Cause: vcm 0.70 V with a 0.64 V input-pair
-  gate-source voltage at 2 uA. Fix: vcm 0.90 V and vbc 1.20 V in the scratch runs.
+  gate-source voltage at 2 uA. Fix: vcm 0.85 to 0.89 V from the bias bank, vbc from a cascode replica.
 - **The output clipped near +0.36 V, then undershot.** Cause: vref 0.70 V left the follower's gate node
   too little room below avdd. Fix tried: vref 0.55 V with a wider follower and low-Vt Krummenacher and
   servo pairs (keeps their tails in saturation).
-- **Open: the closed loop rings.** The transimpedance from the input to vout peaks about 3 times near
-  6 MHz (scratch AC run at tt with ideal bench biases); halving the dominant-pole MIM only moved the
-  peak up, and tripling the follower current did not remove it, so a non-dominant pole sits low in the
-  loop. The gain read 90 uV/e for that reason. A scratch loop break at tt (a 1 MH inductor between
-  the preamp output and Cf/krum, AC injected through 1 F on the far side) gives a crossover near
-  5 MHz with about 11 degrees of margin: the loop gain falls at 40 dB/decade from 300 kHz, the
-  Krummenacher transconductance (zero near 1.8 MHz) sits inside the loop's band as R4 warned, and the
-  amplifier's unity-gain frequency is only about 25 MHz instead of the 100 MHz or more planned.
-  Next: find why the preamp's gain-bandwidth is low (x-node load, input-pair gm), then set it against
-  I_K, and measure with Tian's probe in the loop bench.
+- **The closed loop rang (pm -71 to +3 deg over the corners).** The transimpedance from the input to
+  vout peaked about 3 times near 6 MHz. Cause: the W2 L4 Krummenacher pair's drain transcapacitance and
+  its tail node's coupling put more displacement current into the input than Cf, so the zero at gmK/Cf
+  never appeared (a 1 MH inductor break had also unloaded the follower and misread the loop). Fix: a
+  W2 L1 low-Vt pair, a W4 L1 servo sense pair, Cf 1.3 x 1.3 um, a 4 x 4 um MIM at x; the loop bench
+  (Tian's probe at the follower output) read 64 to 87 deg at every corner with ideal bias lines.
+- **The mirror diode sat at 0.68 V (Vsg 1.12 V at tt).** Cause: a standard-Vt W2 L1 PMOS at 1.75 uA;
+  at ss_cold and 1.62 V the reference-side cascode would leave saturation. Fix: low-Vt W4 L1 mirror,
+  y at 1.25 V (tt) and 0.94 V (ss_cold, fast).
+- **The servo carried only 0.16 nA at no leakage.** Cause: a fixed load of 3 of 10 units (0.33 I_K)
+  against an input-half share of 0.39 I_K. Fix: 2 of 10 units; 0.36 to 0.48 nA at every corner.
+- **The vinj decoupling gave 74 fF, not 200.** Cause: an NMOS capacitor with its gate at 0.24 V sits
+  below threshold. Fix: a PMOS with its gate at vinj and its channel at avdd, fully inverted.
+- **The margin fell to 57 deg at ff_hot, fast, 5 fF, with the redrawn discriminator.** Cause: its
+  W30 L1 low-Vt pair puts 26 to 33 fF on vout, lowering the follower pole. Fix: 4.5 x 4.5 um MIM at x
+  and 20 follower units (2.0 / 0.74 uA): at least 66.5 deg fast and 70.0 deg slow at every corner.
+
+## Benches
+
+- **The threshold search fired at every threshold.** Cause: in ngspice's control language `>` inside
+  `let` is an output redirection, so `fired` held the hit level and a file named 0.9 was written.
+  Fix: comparisons use gt and lt.
+- **Tian's probe read one run twice when run as an included control block.** Cause: ngspice
+  substitutes an unquoted `$curplot` when it reads an included file, before any run, so the name of
+  the voltage-injection plot was empty. Fix: the name is taken in quotes; the two-pole known answer in
+  tests/cases catches a repeat.
+- **The search lost its bracket after the first run.** Cause: vectors live in the plot of the run that
+  made them. Fix: the bracket is carried in control variables.
+- **A train run took about 2.5 minutes.** Cause: tran's print step of 0.5 ns also bounded the time
+  step over 20 us. Fix: 1 ns print step and a 5 ns step limit; the thresholds found did not move and
+  every hit count stayed the same.
 
 ## popfe_bias (bias bank)
 
