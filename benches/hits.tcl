@@ -1,4 +1,3 @@
-
 proc fail {message} {
     puts stderr "hits.tcl: $message"
     exit 1

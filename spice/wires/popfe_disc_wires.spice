@@ -1,4 +1,3 @@
-* Estimated port-wire loads to the substrate until the block is drawn and extracted.
 .subckt popfe_disc_wires vin vth hit vsub
 * preamp output into the pair gate, about 20 um of met1/met2
 Cvin vin vsub 2f

@@ -1,4 +1,3 @@
-
 proc write_case {name hits offsets {extra_lines {}} {meta_drop {}}} {
     set folder [file join tests cases $name]
     file mkdir $folder
