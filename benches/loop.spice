@@ -40,6 +40,11 @@ if offset gt 20m
   echo "error: vout sits $&offset V from vref: the loop is not in its operating point"
   quit 1
 end
+
+* The discriminator's input capacitance peaks with vin near vth, so vth is set where the train's
+* search puts it: about 1000 e (14 to 32 mV) above the baseline.
+let vth_run = vout_dc + 25m
+alter vvth dc = $&vth_run
 .endc
 .include benches/tian.inc
 .end

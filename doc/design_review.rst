@@ -45,7 +45,7 @@ named here are benches of signoff/popfe.toml on the schematic (leaf schematics w
      - High
      - Loop measured at 5, 10, 20 and 50 fF, both modes, every corner.
      - loop (Tian's probe, all leaves and their wires): at least 66.5 deg fast (ff_hot, 5 fF) and
-       70.0 deg slow.
+       69.6 deg slow, with vth 25 mV above the baseline.
      - Met
    * - R5
      - The strobe injects the wrong polarity on assertion.

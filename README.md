@@ -32,7 +32,7 @@ extracted. Rows that are not measured stand in signoff/pending with their reason
 |---|---|---|---|
 | hit train, 4000 e every 2 us, threshold at 1000 e: missed plus doubled hits | 0 | 0 at every corner, both modes, 0 and 1 nA | train |
 | return to the baseline before each hit | 100 e | 39.7 e fast, 50.6 e slow (worst) | train |
-| phase margin, detector 5 to 50 fF | 55 deg | 66.5 deg fast, 70.0 deg slow (worst, ff_hot 5 fF) | loop |
+| phase margin, detector 5 to 50 fF | 55 deg | 66.5 deg fast, 69.6 deg slow (worst, ff_hot 5 fF) | loop |
 | supply current at tt, iref included | 10 / 4.5 uA | 7.30 uA fast, 3.17 uA slow | supply |
 | hit in power-down and 1 us after release | project row, 0.1 V | 1.8 mV at most | supply |
 | charge gain, 1000 e pad pulse | none | 23.9 to 37.2 uV/e over the corners | train |

@@ -63,7 +63,7 @@
   below threshold. Fix: a PMOS with its gate at vinj and its channel at avdd, fully inverted.
 - **The margin fell to 57 deg at ff_hot, fast, 5 fF, with the redrawn discriminator.** Cause: its
   W30 L1 low-Vt pair puts 26 to 33 fF on vout, lowering the follower pole. Fix: 4.5 x 4.5 um MIM at x
-  and 20 follower units (2.0 / 0.74 uA): at least 66.5 deg fast and 70.0 deg slow at every corner.
+  and 20 follower units (2.0 / 0.74 uA): at least 66.5 deg fast and 70.0 deg slow at every corner (69.6 slow once the loop bench set vth 25 mV above the baseline).
 
 ## Benches
 
@@ -76,6 +76,9 @@
   tests/cases catches a repeat.
 - **The search lost its bracket after the first run.** Cause: vectors live in the plot of the run that
   made them. Fix: the bracket is carried in control variables.
+- **The loop bench held vth 70 to 130 mV above vout.** Cause: a fixed 0.55 V threshold, where the
+  discriminator's input capacitance is far below its 26 to 33 fF near the trip. Fix: vth is set
+  25 mV above the operating point's vout before the probe runs.
 - **A train run took about 2.5 minutes.** Cause: tran's print step of 0.5 ns also bounded the time
   step over 20 us. Fix: 1 ns print step and a 5 ns step limit; the thresholds found did not move and
   every hit count stayed the same.
