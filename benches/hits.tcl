@@ -8,7 +8,7 @@ proc read_meta {path} {
     set meta [dict create]
     set channel [open $path]
     while {[gets $channel line] >= 0} {
-        if {[string trim $line] eq ""} continue
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
         if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
             close $channel
             fail "garbled line in $path: $line"
