@@ -42,7 +42,7 @@ extracted. Rows that are not measured stand in signoff/pending with their reason
 | peaking time, ENC, servo margin, threshold spread, leakage shift | see signoff/popfe.limits.toml | not measured | benches not built |
 | model, occupancy counter, flow | see signoff/popfe.limits.toml | not measured | not built |
 
-The whole CI run (.ci/run on a clean clone with an empty HOME, 8 cores) took 138 s.
+The whole CI run (.ci/run on a clean clone with an empty HOME, 8 cores) took 130 s.
 
 ## Tools this project needs
 
