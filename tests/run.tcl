@@ -87,5 +87,11 @@ expect_figures tian_double_gain {ngspice -b tian_double_gain.spice} {pm_deg 38.6
 expect_failure tian_positive_feedback {ngspice -b tian_positive_feedback.spice} pm_deg
 expect_failure tian_no_crossing {ngspice -b tian_no_crossing.spice} pm_deg
 
+# MEASUREMENTS OF THE OTHER BENCHES
+foreach file [lsort [glob -nocomplain -directory [file join $root tests] *_tests.tcl]] {
+    cd $cases
+    source $file
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
