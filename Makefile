@@ -1,7 +1,7 @@
 #   make            the main job: the hit train at typical, both modes, figures printed
 #   make check      the whole test: netlists, measurement tests, signoff run on every configuration
 SHELL := /bin/bash
-CELLS := popfe_preamp popfe_krum popfe_inj popfe_disc popfe_bias
+CELLS := popfe_preamp popfe_kpair popfe_servo popfe_inj popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 

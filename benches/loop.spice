@@ -3,6 +3,7 @@ popfe loop: Tian's probe at the preamp's follower output, every load in place
 .include benches/fixture.spice
 .include benches/pad.spice
 .include spice/wires/popfe_preamp_wires.spice
+.include spice/popfe_krum.spice
 .include spice/wires/popfe_krum_wires.spice
 .include spice/wires/popfe_inj_wires.spice
 .include spice/wires/popfe_disc_wires.spice
@@ -45,6 +46,7 @@ end
 * search puts it: about 1000 e (14 to 32 mV) above the baseline.
 let vth_run = vout_dc + 25m
 alter vvth dc = $&vth_run
+alias tian_sweep ac dec 40 10 10g
 .endc
 .include benches/tian.inc
 .end

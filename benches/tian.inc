@@ -1,14 +1,15 @@
 .control
 * TIAN'S PROBE
 * vprobe runs from the driving node to loopb, iprobe injects into loopb; the bench sets both to 0 V
-* and 0 A in DC and to ac 0, and saves what it needs.
+* and 0 A in DC and to ac 0, saves what it needs and defines the sweep as the alias tian_sweep
+* (a $ on a line of an included file starts a comment, so the sweep can't come in a variable).
 alter vprobe acmag=1
 alter iprobe acmag=0
-ac dec 40 10 10g
+tian_sweep
 set tian_voltage_plot = "$curplot"
 alter vprobe acmag=0
 alter iprobe acmag=1
-ac dec 40 10 10g
+tian_sweep
 let tian_va = {$tian_voltage_plot}.v(loopb)
 let tian_ia = {$tian_voltage_plot}.i(vprobe)
 let tian_vb = v(loopb)

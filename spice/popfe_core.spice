@@ -1,3 +1,4 @@
+.include popfe_krum.spice
 .include wires/popfe_preamp_wires.spice
 .include wires/popfe_krum_wires.spice
 .include wires/popfe_inj_wires.spice

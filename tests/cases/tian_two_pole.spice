@@ -15,6 +15,7 @@ cn n 0 1p
 rn n 0 1e12
 .control
 set num_threads=1
+alias tian_sweep ac dec 40 10 10g
 op
 .endc
 .include ../../benches/tian.inc
