@@ -64,6 +64,12 @@
 - **The margin fell to 57 deg at ff_hot, fast, 5 fF, with the redrawn discriminator.** Cause: its
   W30 L1 low-Vt pair puts 26 to 33 fF on vout, lowering the follower pole. Fix: 4.5 x 4.5 um MIM at x
   and 20 follower units (2.0 / 0.74 uA): at least 66.5 deg fast and 70.0 deg slow at every corner (69.6 slow once the loop bench set vth 25 mV above the baseline).
+- **The servo loop could not be broken from a bench.** Cause: the servo's storage node and its output
+  leg were inside one popfe_krum schematic, so no bench could put Tian's probe in the servo loop alone
+  or read the servo device's current. Fix: popfe_krum is now a SPICE level over two leaves, popfe_kpair
+  (Cf, pair, tail, fixed load) and popfe_servo (sense pair, mirror, hold switches, storage, servo
+  device and its pd cut), with the servo's output leg on a port. The netlist is device for device the
+  same, and the loop bench read the same 67.85 deg at tt fast 5 fF before and after.
 
 ## Benches
 
@@ -82,6 +88,9 @@
 - **A train run took about 2.5 minutes.** Cause: tran's print step of 0.5 ns also bounded the time
   step over 20 us. Fix: 1 ns print step and a 5 ns step limit; the thresholds found did not move and
   every hit count stayed the same.
+- **Tian's include swept with no frequencies.** Cause: in an included file, a `$` after a blank starts
+  an inline comment, so `ac dec 40 $start $stop` lost its ends. Fix: each bench defines the sweep as
+  the alias tian_sweep; included lines join `$` values with no blank before them.
 
 ## popfe_bias (bias bank)
 
