@@ -76,10 +76,9 @@
 - **The threshold search fired at every threshold.** Cause: in ngspice's control language `>` inside
   `let` is an output redirection, so `fired` held the hit level and a file named 0.9 was written.
   Fix: comparisons use gt and lt.
-- **Tian's probe read one run twice when run as an included control block.** Cause: ngspice
-  substitutes an unquoted `$curplot` when it reads an included file, before any run, so the name of
-  the voltage-injection plot was empty. Fix: the name is taken in quotes; the two-pole known answer in
-  tests/cases catches a repeat.
+- **Tian's probe read one run twice when run as an included control block.** Cause: on a line of an
+  included file, a `$` after a blank starts an inline comment, so `set plot = $curplot` set an empty
+  name. Fix: the name is taken in quotes; the two-pole known answer in tests/cases catches a repeat.
 - **The search lost its bracket after the first run.** Cause: vectors live in the plot of the run that
   made them. Fix: the bracket is carried in control variables.
 - **The loop bench held vth 70 to 130 mV above vout.** Cause: a fixed 0.55 V threshold, where the
@@ -88,9 +87,9 @@
 - **A train run took about 2.5 minutes.** Cause: tran's print step of 0.5 ns also bounded the time
   step over 20 us. Fix: 1 ns print step and a 5 ns step limit; the thresholds found did not move and
   every hit count stayed the same.
-- **Tian's include swept with no frequencies.** Cause: in an included file, a `$` after a blank starts
-  an inline comment, so `ac dec 40 $start $stop` lost its ends. Fix: each bench defines the sweep as
-  the alias tian_sweep; included lines join `$` values with no blank before them.
+- **Tian's include swept with no frequencies.** Cause: the same inline comment, so
+  `ac dec 40 $start $stop` lost its ends. Fix: each bench defines the sweep as the alias tian_sweep,
+  and included lines join `$` values with no blank before them.
 
 ## popfe_bias (bias bank)
 
