@@ -60,10 +60,11 @@ $PDK_ROOT.
 
 ## Layout of the repository
 
-- xschem/: the five leaf schematics and their symbols (popfe_preamp, popfe_krum, popfe_inj,
-  popfe_disc, popfe_bias), netlisted by make into build/netlist/
-- spice/: popfe_core and popfe_channel, the SPICE levels above the leaves; spice/wires/ holds each
-  leaf's estimated wire loads, the cage's coupling into Cf among them
+- xschem/: the six leaf schematics and their symbols (popfe_preamp, popfe_kpair, popfe_servo,
+  popfe_inj, popfe_disc, popfe_bias), netlisted by make into build/netlist/
+- spice/: popfe_krum (the Krummenacher pair and its servo), popfe_core and popfe_channel, the SPICE
+  levels above the leaves; spice/wires/ holds each block's estimated wire loads, the cage's coupling
+  into Cf among them
 - benches/: plain ngspice decks (train, loop, supply, disc, bias), the pad model, the bench fixture,
   Tian's probe (tian.inc) and the train's hit count (hits.tcl)
 - tests/: known-answer and bad-input tests of the project's own measurements (`make test`)
