@@ -3,13 +3,14 @@
 * the block starts on its first line.
 .control
 * The deck sets noise_source (any independent source) and noise_points (a decade). The analysis
-* keeps its own operating point as a plot, named in noise_op_plot, with its vout in noise_vout.
+* keeps its own operating point as a plot, named in noise_op_plot, with its vout in noise_vout, and
+* leaves each device's integrated output noise in the plot of totals, which is left current.
 * Older plots are destroyed, so the plot before the spectrum can only be the analysis' own operating
 * point. keepopinfo stays set: unsetting it crashes ngspice 45.
 save all
 destroy all
 set keepopinfo
-noise v(vout) $noise_source dec $noise_points 1 10g
+noise v(vout) $noise_source dec $noise_points 1 10g 1
 set noise_total_plot = "$curplot"
 setplot previous
 set noise_spectrum_plot = "$curplot"

@@ -31,6 +31,9 @@ set noise_points = 50
 .endc
 .include benches/noise.inc
 .control
+* each device's share, for benches/noise_top.tcl
+print all > noise_devices.txt
+
 * OPERATING POINT OF THE NOISE ANALYSIS
 * A let that fails leaves the vector as it was, so each check starts from a failing value.
 let noise_offset = 1
