@@ -12,6 +12,9 @@ rvth vth_source vth 10k
 cvth vth 0 100f
 xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
 
+* ngspice runs no .noise under KLU
+.option sparse
+
 .control
 set num_threads=1
 save v(vout) v(xch.vref)
