@@ -1,0 +1,131 @@
+popfe wake: power-down released after 0.5 ms, a mode toggle, and power-up from 0 V
+.param vdd=1.8 fast=1 cdet=10f ileak=0
+.param q=1000 vthv=0.55
+* pd, the mode toggle and the strobe default to times after the longest run
+.param pd_start=10 pd_stop=11 toggle=10
+.include benches/fixture.spice
+.include benches/pad.spice
+.include spice/popfe_channel.spice
+
+xfix avdd dvdd iref mode pd strobe vout hit popfe_fixture vdd={vdd} fast={fast} pd_from={pd_start} pd_to={pd_stop}
++ mode_at={toggle} strobe_from=10 strobe_to=11
+xpad in 0 popfe_pad q={q} t0=500n fs=0.1 tion=40n cdet={cdet} ileak={ileak}
+vvth vth_source 0 {vthv}
+rvth vth_source vth 10k
+cvth vth 0 100f
+xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
+
+* Steps of microseconds between edges make the trapezoidal rule ring from point to point.
+.option method=gear
+
+.control
+set num_threads=1
+save v(vout) v(hit) v(dvdd)
+
+* SETTLED START
+tran 1n 1.3u 0 5n
+let base = v(vout)[0]
+meas tran idle find v(vout) at=450n
+let drift = abs(idle - base)
+if drift gt 0.5m
+  echo "error: vout moves $&drift V before the first pulse: start not settled"
+  quit 1
+end
+let gain_uv_per_e = (vecmax(v(vout)) - base)/1000*1e6
+if gain_uv_per_e le 0
+  echo "error: the 1000 e pad pulse moves vout by $&gain_uv_per_e uV/e"
+  quit 1
+end
+echo "gain_uv_per_e = $&gain_uv_per_e"
+set vgain = "$&gain_uv_per_e"
+
+* THRESHOLD SEARCH AT 1000 E
+* Vectors live in the plot of their run, so the bracket is carried in variables.
+let top = base + 0.1
+set vbase = "$&base"
+set vtop = "$&top"
+set vlo = "$&base"
+set vhi = "$&top"
+let logic_half = 0.5*v(dvdd)[0]
+set vhalf = "$&logic_half"
+repeat 9
+  let mid = ($vlo + $vhi)/2
+  set vmid = "$&mid"
+  alter vvth dc = $&mid
+  tran 1n 1.3u 0 5n
+  let fired = vecmax(v(hit)) gt $vhalf
+  if fired
+    set vlo = "$vmid"
+  else
+    set vhi = "$vmid"
+  end
+end
+let lo = $vlo
+let hi = $vhi
+if lo = $vbase
+  echo "error: the 1000 e pulse fires at no threshold above the baseline"
+  quit 1
+end
+if hi = $vtop
+  echo "error: the 1000 e pulse fires at every threshold searched"
+  quit 1
+end
+let vth_mv = (lo - $vbase)*1000
+echo "vth_mv = $&vth_mv"
+set wr_singlescale
+set wr_vecnames
+
+* POWER-DOWN FOR 0.5 MS, THEN 10 MS AWAKE
+alterparam q = 0
+alterparam pd_start = 10u
+alterparam pd_stop = 510u
+reset
+alter vvth dc = $vlo
+tran 100n 10.51m 0 5u
+let start = v(vout)[0]
+meas tran before find v(vout) at=9u
+let drift = abs(before - start)
+if drift gt 0.5m
+  echo "error: vout moves $&drift V before pd rises: start not settled"
+  quit 1
+end
+wrdata wake_pd.dat v(hit) v(vout)
+
+* MODE TOGGLE, THEN 5 MS
+alterparam pd_start = 10
+alterparam pd_stop = 11
+alterparam toggle = 10u
+reset
+alter vvth dc = $vlo
+tran 100n 5.01m 0 5u
+let start = v(vout)[0]
+meas tran before find v(vout) at=9u
+let drift = abs(before - start)
+if drift gt 0.5m
+  echo "error: vout moves $&drift V before the mode toggles: start not settled"
+  quit 1
+end
+wrdata wake_mode.dat v(hit) v(vout)
+
+* POWER-UP FROM 0 V
+* Supplies and the mode pin ramp in 1 us; uic starts every node, the servo's storage node too, at 0 V.
+alterparam toggle = 10
+reset
+alter vvth dc = $vlo
+let supply = @v.xfix.vavdd[dc]
+let mode_level = @v.xfix.vmode[dc]
+alter @v.xfix.vavdd[pwl] = [ 0 0 1u $&supply ]
+alter @v.xfix.vdvdd[pwl] = [ 0 0 1u $&supply ]
+alter @v.xfix.vmode[pwl] = [ 0 0 1u $&mode_level ]
+tran 1u 2 0 1m uic
+wrdata wake_power.dat v(hit) v(vout)
+
+echo "gain_uv_per_e $vgain" > wake_meta.txt
+echo "idle_v $vbase" >> wake_meta.txt
+echo "hit_threshold_v $vhalf" >> wake_meta.txt
+echo "band_e 100" >> wake_meta.txt
+echo "pd_from_s 10e-6" >> wake_meta.txt
+echo "pd_to_s 510e-6" >> wake_meta.txt
+echo "toggle_s 10e-6" >> wake_meta.txt
+.endc
+.end

@@ -1,0 +1,142 @@
+proc fail {message} {
+    puts stderr "wake.tcl: $message"
+    exit 1
+}
+
+proc read_meta {path keys} {
+    if {![file readable $path]} { fail "no file $path" }
+    set meta [dict create]
+    set channel [open $path]
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            fail "garbled line in $path: $line"
+        }
+        dict set meta [lindex $line 0] [lindex $line 1]
+    }
+    close $channel
+    foreach key $keys {
+        if {![dict exists $meta $key]} { fail "$path has no $key" }
+    }
+    return $meta
+}
+
+# Columns time, v(hit) and v(vout) of a wrdata file, as three lists.
+proc read_waves {path} {
+    if {![file readable $path]} { fail "no file $path" }
+    set channel [open $path]
+    set header {}
+    set rows {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$header eq ""} {
+            set header [string tolower $line]
+            continue
+        }
+        if {[llength $line] != [llength $header]} {
+            close $channel
+            fail "line $number of $path has [llength $line] fields, the header [llength $header]"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                close $channel
+                fail "line $number of $path is not numeric: $line"
+            }
+        }
+        lappend rows $line
+    }
+    close $channel
+    set columns [dict create]
+    foreach name {time v(hit) v(vout)} {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} { fail "$path has no column $name" }
+        dict set columns $name $index
+    }
+    if {[llength $rows] < 2} { fail "$path holds fewer than two points" }
+    set time {}
+    set hit {}
+    set vout {}
+    set last -1e99
+    foreach row $rows {
+        set t [lindex $row [dict get $columns time]]
+        if {$t < $last} { fail "time runs backwards in $path at $t" }
+        set last $t
+        lappend time $t
+        lappend hit [lindex $row [dict get $columns v(hit)]]
+        lappend vout [lindex $row [dict get $columns v(vout)]]
+    }
+    return [list $time $hit $vout]
+}
+
+# Rising crossings of threshold over the whole file; a hit already high at the start counts as one.
+proc rising_edges {hit threshold} {
+    set count [expr {[lindex $hit 0] >= $threshold}]
+    for {set i 1} {$i < [llength $hit]} {incr i} {
+        if {[lindex $hit [expr {$i - 1}]] < $threshold && [lindex $hit $i] >= $threshold} { incr count }
+    }
+    return $count
+}
+
+# Time from which vout stays within band of level, searched from the time from on. The baseline must
+# then hold for at least as long as it took to get there, or it is not taken as settled.
+proc settle_time {path time vout from level band} {
+    set entered $from
+    set previous_t {}
+    set previous_distance {}
+    foreach t $time v $vout {
+        if {$t < $from} continue
+        set distance [expr {abs($v - $level)}]
+        if {$distance > $band} {
+            set entered {}
+        } elseif {$entered eq ""} {
+            set entered [expr {$previous_t + ($t - $previous_t) * ($previous_distance - $band) / ($previous_distance - $distance)}]
+        }
+        set previous_t $t
+        set previous_distance $distance
+    }
+    if {$previous_t eq ""} { fail "$path holds no data after $from s" }
+    if {$entered eq ""} { fail "vout in $path ends outside the band" }
+    if {[lindex $time end] - $entered < $entered - $from} {
+        fail "vout in $path enters the band at $entered s, too late in the run to call it settled"
+    }
+    return $entered
+}
+
+set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+if {$folder eq ""} { fail "usage: tclsh wake.tcl FOLDER (or SIGNOFF_DIR set)" }
+set meta [read_meta [file join $folder wake_meta.txt] {gain_uv_per_e idle_v hit_threshold_v band_e pd_from_s pd_to_s toggle_s}]
+dict with meta {}
+if {$gain_uv_per_e <= 0} { fail "gain $gain_uv_per_e uV/e is not positive" }
+if {$band_e <= 0} { fail "band $band_e e is not positive" }
+if {$pd_to_s <= $pd_from_s} { fail "pd falls before it rises" }
+set volts_per_e [expr {$gain_uv_per_e * 1e-6}]
+set band [expr {$band_e * $volts_per_e}]
+lassign [read_waves [file join $folder wake_pd.dat]] pd_time pd_hit pd_vout
+lassign [read_waves [file join $folder wake_mode.dat]] mode_time mode_hit mode_vout
+lassign [read_waves [file join $folder wake_power.dat]] power_time power_hit power_vout
+if {[lindex $pd_time end] <= $pd_to_s} { fail "wake_pd.dat ends before pd falls" }
+if {[lindex $mode_time end] <= $toggle_s} { fail "wake_mode.dat ends before the mode toggles" }
+
+# RELEASE OF POWER-DOWN
+set wake [expr {[settle_time wake_pd.dat $pd_time $pd_vout $pd_to_s $idle_v $band] - $pd_to_s}]
+
+# MODE TOGGLE
+set toggle_back [expr {[settle_time wake_mode.dat $mode_time $mode_vout $toggle_s $idle_v $band] - $toggle_s}]
+set toggle 0.0
+foreach t $mode_time v $mode_vout {
+    if {$t >= $toggle_s && abs($v - $idle_v) > $toggle} { set toggle [expr {abs($v - $idle_v)}] }
+}
+
+# POWER-UP
+set powerup [settle_time wake_power.dat $power_time $power_vout 0.0 $idle_v $band]
+
+puts [format "wake_us = %.2f" [expr {$wake * 1e6}]]
+puts [format "toggle_e = %.1f" [expr {$toggle / $volts_per_e}]]
+puts [format "toggle_us = %.2f" [expr {$toggle_back * 1e6}]]
+puts "false_hits = [expr {[rising_edges $pd_hit $hit_threshold_v] + [rising_edges $mode_hit $hit_threshold_v]}]"
+puts [format "powerup_us = %.2f" [expr {$powerup * 1e6}]]
+puts "powerup_hits = [rising_edges $power_hit $hit_threshold_v]"
