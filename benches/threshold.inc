@@ -1,10 +1,10 @@
 .control
 * SETTLED START, GAIN AND SERVO CURRENT
-* The deck brings vth down to its level by 100 ns, puts a pad pulse of charge q at 200 ns and reads
+* The deck brings vth down to its level by 11 ns, puts a pad pulse of charge q at 300 ns and reads
 * the servo leg through vservo.
-tran 1n 800n 0 5n
+tran 1n 900n 0 5n
 let base = v(vout)[0]
-meas tran idle find v(vout) at=190n
+meas tran idle find v(vout) at=290n
 let drift = abs(idle - base)
 if drift gt 0.5m
   echo "error: vout moves $&drift V before the pulse: start not settled"
@@ -43,11 +43,11 @@ repeat 10
   set thr_mid = "$&mid"
   alterparam q=$thr_mid
   reset
-  tran 1n 800n 0 5n
+  tran 1n 900n 0 5n
   let hit_max = -100
   let hit_min = -100
-  meas tran hit_max max v(hit) from=200n to=800n
-  meas tran hit_min min v(hit) from=200n to=800n
+  meas tran hit_max max v(hit) from=300n to=900n
+  meas tran hit_min min v(hit) from=300n to=900n
   if (hit_min lt -50)
     echo "error: no hit level measured after the pulse"
     quit 1

@@ -16,10 +16,12 @@ popfe threshold: pad-pulse charge that just fires the hit at one fixed vth, gain
 .include spice/wires/popfe_bias_wires.spice
 
 xfix avdd dvdd iref mode pd strobe vout hit popfe_fixture vdd={vdd} fast={fast}
-xpad in 0 popfe_pad q={q} t0=200n per=10u fs=0.1 tion=40n cdet={cdet} ileak={ileak}
+xpad in 0 popfe_pad q={q} t0=300n per=10u fs=0.1 tion=40n cdet={cdet} ileak={ileak}
 * vth starts 100 mV high so that the discriminator starts low, as after the return of a hit. For a
-* baseline within its hysteresis the operating point could pick either state.
-vvth vth_source 0 pwl(0 {vth_run + 0.1} 100n {vth_run + 0.1} 101n {vth_run})
+* baseline within its hysteresis the operating point could pick either state. vth comes down at 10 ns,
+* so a sample whose baseline sits above vth has hit high well before the pulse (the slow discriminator
+* takes over 100 ns at ss_cold).
+vvth vth_source 0 pwl(0 {vth_run + 0.1} 10n {vth_run + 0.1} 11n {vth_run})
 rvth vth_source vth 10k
 cvth vth 0 100f
 

@@ -1,7 +1,7 @@
 Threshold search with the pad on a node the output does not see: no gain, so it must fail
 .param q=1000
 .include ../../benches/pad.spice
-xpad y 0 popfe_pad q={q} t0=200n per=10u fs=0.1 tion=40n cdet=1f
+xpad y 0 popfe_pad q={q} t0=300n per=10u fs=0.1 tion=40n cdet=1f
 cx x 0 3f
 cy y 0 4f
 ry y 0 1e12

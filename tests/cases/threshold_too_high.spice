@@ -1,7 +1,7 @@
 Threshold search with vth 200 mV above the baseline (4994 e): no charge in range fires, so it must fail
 .param q=1000
 .include ../../benches/pad.spice
-xpad x 0 popfe_pad q={q} t0=200n per=10u fs=0.1 tion=40n cdet=1f
+xpad x 0 popfe_pad q={q} t0=300n per=10u fs=0.1 tion=40n cdet=1f
 cx x 0 3f
 rx x 0 1e12
 bout vout 0 v = 0.5 - v(x)
