@@ -90,6 +90,23 @@
 - **Tian's include swept with no frequencies.** Cause: the same inline comment, so
   `ac dec 40 $start $stop` lost its ends. Fix: each bench defines the sweep as the alias tian_sweep,
   and included lines join `$` values with no blank before them.
+- **The train's later hits were not 4000 e.** Cause: the pad model's repeated PULSE had a 1 fs top,
+  and with a 5 ns step limit ngspice lost its breakpoints after the first pulse (3600 to 4420 e per
+  pulse, found by the noisy train's author comparing hit heights). Fix: a 100 fs top; the pad test in
+  tests/cases integrates the tenth pulse of a train.
+- **The threshold bench read negative thresholds for samples at rest inside the hysteresis band.**
+  Cause: the operating point picked either hysteresis state, so hit could start high. Fix: vth starts
+  100 mV high and comes down at 10 ns, as after a hit's return.
+- **A -1722 e threshold read as 0 at ss_cold.** Cause: vth came down at 100 ns and the slow
+  discriminator took longer than that to rise. Fix: vth falls at 10 ns and the pulse comes at 300 ns.
+- **.noise stopped with "Too many iterations", or saved nothing.** Cause: a save list that leaves out
+  the noise vectors; `reset` also clears the save list. Fix: the noise include runs `save all` first,
+  and the peak include saves v(vout) again after each reset. The noise input source needs an ac value.
+- **The noisy train took 4 minutes of CPU.** Cause: every step of a 1 ns trrandom source forces time
+  points. Fix: a 2 ns sample time, still flat far beyond the preamp's bandwidth at vout.
+- **The wake run rang from point to point.** Cause: the trapezoidal rule with steps of microseconds
+  between edges gave numerical false hits and wrong settling times. Fix: `.option method=gear`, which
+  agreed with checks at 0.5 us and 20 us steps.
 
 ## popfe_bias (bias bank)
 
