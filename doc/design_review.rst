@@ -4,8 +4,8 @@ Design review
 The plan was reviewed by reading it (findings R1 to R10 and the second review's cases S1 to S3), the
 first circuit was diagnosed in scratch runs (D1 to D5), and the amended plan was read again (D6 to D10).
 The table gives each failing case, its severity, the fix, the run that covers it and its state. Runs
-named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files);
-"not built" means the covering bench does not exist yet and the part stands in signoff/pending.
+named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files),
+run with `signoff sim` at the corners named; an open row stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -21,58 +21,62 @@ named here are benches of signoff/popfe.toml on the schematic (leaf schematics w
      - A 1 x 1 um Cf is 2.65 fF at tt, so the gain is below the planned 70 uV/e and offsets grow in
        electrons.
      - Medium
-     - Cf 1.3 x 1.3 um with 1 fF of cage coupling in popfe_krum's wires file; offsets from pairs of
-       4 um2 or more.
-     - train (gain of the 1000 e pad pulse at every corner): 23.9 to 37.2 uV/e. threshold bench not
-       built.
-     - Gain measured; offset open
+     - Cf 1.3 x 1.3 um with 1 fF of cage coupling in the Krummenacher block's wires file; offsets
+       from pairs of 4 um2 or more.
+     - peak and train (gain at every corner): 23.8 to 38.2 uV/e. threshold (30 samples, tt): 291 e
+       fast, 333 e slow against 250 e.
+     - Gain measured; offset open (pending)
    * - R2
      - Electrons taken at an unstated charge: a threshold set from a 4000 e gain fires only above
        1400 e.
      - Medium
-     - Thresholds are the pad charge that just fires, searched in the same run.
-     - train (vth searched with a 1000 e pad pulse, 9 halvings); noise, leak and threshold benches not
-       built.
-     - Train covered; rest not built
+     - Thresholds are the pad charge that just fires, searched in the same run; each bench states
+       the charge of its gain.
+     - train and strobe (vth searched with a 1000 e pad pulse), threshold (charge searched from
+       -3000 to 4000 e), noise (300 e gain), leak (1000 e gain), peak (gain at 300, 1000, 4000 and
+       8000 e).
+     - Covered
    * - R3
      - vcm's noise on the (+) input adds about 50 e.
      - Medium
      - Pseudo-resistor and 5 x 5 um MIM low-pass at the (+) gate inside popfe_preamp.
-     - noise bench, not built.
-     - Not built
+     - noise (.noise with vcm from popfe_bias, every corner): at most 88.9 e fast and 89.5 e slow,
+       both at ss_hot.
+     - Met
    * - R4
      - Phase margin falls at 50 fF in slow mode and at ss_cold 5 fF in fast mode.
      - High
      - Loop measured at 5, 10, 20 and 50 fF, both modes, every corner.
      - loop (Tian's probe, all leaves and their wires): at least 66.5 deg fast (ff_hot, 5 fF) and
-       69.6 deg slow, with vth 25 mV above the baseline.
+       69.6 deg slow.
      - Met
    * - R5
      - The strobe injects the wrong polarity on assertion.
      - High
      - Cinj's far plate rests at vinj and is pulled to avss while strobe is high.
-     - strobe bench, not built.
-     - Fix in; run not built
+     - strobe (every corner, both modes): one hit on assertion, none on release.
+     - Met
    * - R6
      - Power-down cannot reach hit; the starved inverter floats; the servo state is lost.
      - High
      - popfe_disc takes pd and forces hit low; the servo's storage node is held and its leg cut.
-     - disc (pd pulses, every corner, both modes: no hit); supply (pd on the channel for 3.5 us, hit
-       below 2 mV at every corner). wake bench not built.
-     - Hit held low; wake not built
+     - disc and supply (hit held low in pd at every corner); wake (0.5 ms pd, 0 and 1 nA, every
+       corner): see D8.
+     - Hit held low; wake open (pending)
    * - R7
      - Off-leakage on nA nodes is worst at ff and 70 C, which no corner had.
      - Medium
      - Corner ff_hot; hold switches stacked and L 2 um; bias pd switches L 2 um or longer.
-     - Every bench runs at ff_hot (train, loop, supply, disc, bias met there). Servo current against
-       off-current: servo bench not built.
-     - Partly covered
+     - Every bench runs at ff_hot. servo at ff_hot: 0.42 nA in the servo device at 0 nA, margin
+       91.6 deg.
+     - Covered
    * - R8
      - The leakage servo is a second loop with no stability row.
      - High
-     - Row pm_servo.
-     - servo bench, not built.
-     - Not built
+     - Row pm_servo; the servo is a leaf of its own so that its output leg can be broken.
+     - servo (Tian's probe at the servo's output leg, both modes, 0 and 1 nA, every corner): 88.4
+       to 92.1 deg, crossover 69 to 240 Hz.
+     - Met
    * - R9
      - The model's scalar charge input cannot see the ion tail.
      - Medium
@@ -83,51 +87,59 @@ named here are benches of signoff/popfe.toml on the schematic (leaf schematics w
      - The landing's runs exceed CI's time.
      - Medium
      - Decks of about a minute from a checked operating point, only needed nodes saved.
-     - CI run on a clean clone (time in the README); train about 25 s a run at tt.
+     - CI run on a clean clone (time in the README).
      - Met
    * - S1
      - Noise on the slow return crosses vth twice, and the train has no noise.
      - High
-     - Falling-side hysteresis in popfe_disc; a train run with seeded noise.
-     - disc (hysteresis 14.0 to 16.1 mV at every corner, row disc_hyst); noisy train not built.
-     - Hysteresis met; noisy train not built
+     - Falling-side hysteresis in popfe_disc; a train run with seeded series noise at the pad,
+       sized to the .noise estimate.
+     - disc (hysteresis 14.0 to 16.0 mV at every corner); train_noisy (tt, both modes): 0 errors
+       with 2.24 / 2.06 mV rms at vout against .noise's 2.26 / 2.22 mV.
+     - Met
    * - S2
      - No bench asserts the strobe, so a dead or reversed injector meets every row.
      - High
-     - Strobe bench with a project row: one hit on assertion, none on release, 2700 to 5500 e.
-     - strobe bench, not built.
-     - Not built
+     - Strobe bench with project rows: one hit on assertion, none on release, 2700 to 5500 e.
+     - strobe (every corner, both modes): hits met; charge 2606 to 5344 e, below the window at
+       ff_cold. A reversed and a dead injector were simulated outside CI and gave 0 hits on
+       assertion.
+     - Hits met; charge open (pending)
    * - S3
      - Once the core is drawn, the loop bench loses the cage's coupling into Cf.
      - Medium
-     - The loop bench instantiates the leaves with their wires files, to be updated from the
-       extraction.
+     - The loop and servo benches instantiate the leaves with their wires files, to be updated from
+       the extraction.
      - loop (wires files in place); extraction not done (layout not drawn).
      - Schematic covered
    * - D1
-     - The Krummenacher pair's own capacitance cancels Cf and the loop oscillates (pm -71 to +3 deg).
+     - The Krummenacher pair's own capacitance cancels Cf and the loop oscillates (pm -71 to +3
+       deg).
      - High
-     - W2 L1 low-Vt pair, W4 L1 servo sense pair, Cf 1.3 um, 4.5 x 4.5 um MIM at x, 20 follower units.
+     - W2 L1 low-Vt pair, W4 L1 servo sense pair, Cf 1.3 um, 4.5 x 4.5 um MIM at x, 20 follower
+       units.
      - loop: at least 66.5 deg at every corner, 5 to 50 fF, both modes.
      - Met
    * - D2
      - The servo parks at zero current and has no range.
      - High
      - Fixed load 0.2 I_K, below the input half's share.
-     - Scratch operating points with ideal bias lines put the servo device at 0.36 to 0.48 nA at every
-       corner. servo and leak benches, which print it, not built.
-     - Fix in; run not built
+     - servo (every corner, both modes): 0.36 to 0.49 nA at 0 nA and 1.34 to 1.48 nA at 1 nA, row
+       servo_range; leak: output shift at most 50.5 e.
+     - Met
    * - D3
      - 8000 e clips at ss_cold.
      - Medium
      - vref near 0.50 V and a low-Vt follower.
-     - peak bench (8000 e gain at every corner), not built.
-     - Not built
+     - peak: the 8000 e gain is within 2% of the 300 e gain at every corner; vout swings 195 mV at
+       ss_cold.
+     - Met
    * - D4
      - The discriminator fails at the core's output level (vin 0.55 V at ss_cold).
      - High
      - Low-Vt PMOS pair on an NMOS mirror with a PMOS tail.
-     - disc (vin 0.45 to 0.95 V, every corner, both modes: 0 errors); train at every corner: 0 errors.
+     - disc (vin 0.45 to 0.95 V, every corner, both modes: 0 errors); train at every corner: 0
+       errors.
      - Met
    * - D5
      - The bias bank aborts ss runs, leaves vcm, vref and vbc wrong and floats in power-down.
@@ -140,29 +152,32 @@ named here are benches of signoff/popfe.toml on the schematic (leaf schematics w
      - A mode toggle shifts the baseline for milliseconds.
      - Medium
      - I_K is 2.5 nA in both modes.
-     - bias (vref moves about 1 uV at a toggle); wake bench not built.
-     - Partly covered
+     - wake (toggle at 0 and 1 nA, every corner, both modes, 5 ms): after 20 us the baseline stays
+       within 18 e; at the toggle itself it jumps 745 to 1760 e for 1 to 2 us.
+     - Servo shift met; toggle step open (pending)
    * - D7
      - Slow-mode ENC passes at tt but not at ss_hot.
      - Medium
      - Budget at ss_hot, margin from the slow input pair.
-     - noise bench, not built.
-     - Not built
+     - noise: slow mode 89.5 e at ss_hot (75.9 e at tt).
+     - Met
    * - D8
      - The held servo charges the input in power-down.
      - High
      - The servo leg is cut by a PMOS at its source in power-down.
-     - wake bench (pd of 0.5 ms), not built.
-     - Fix in; run not built
+     - wake (0.5 ms pd, every corner): the input does not run away, but the baseline takes 0.4 to
+       2.5 ms to come within 100 e and one hit fires 1 to 9 us after release in 16 of 20 runs.
+     - Open (pending)
    * - D9
      - The strobe window ignored the MIM corners.
      - Low
      - Window 2700 to 5500 e.
-     - strobe bench, not built.
-     - Not built
+     - strobe: 2606 e at ff_cold, 5344 e at ss_hot.
+     - Open (pending)
    * - D10
      - The servo's margin is only three sigma of the pair's offset.
      - Medium
      - Fixed load 0.2 I_K against a share near 0.38 I_K.
-     - threshold bench (servo current in each mismatch sample), not built.
-     - Not built
+     - threshold (30 samples, tt, both modes): servo device current 0.12 to 0.72 nA in every
+       sample, row servo_range_samples.
+     - Met
