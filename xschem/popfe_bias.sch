@@ -11,10 +11,12 @@ T {MASTER} -160 -100 0 0 0.4 0.4 {}
 T {iref diode} 30 880 0 0 0.2 0.2 {}
 T {20 units of 12.5 nA} 30 896 0 0 0.2 0.2 {}
 T {voltage master feed} 430 880 0 0 0.2 0.2 {}
-T {25 nA} 430 896 0 0 0.2 0.2 {}
+T {25 nA, series pairs 4 wide} 430 896 0 0 0.2 0.2 {}
 T {voltage master} 430 80 0 0 0.2 0.2 {}
-T {12.5 nA a unit} 430 96 0 0 0.2 0.2 {}
+T {series pairs 4 wide} 430 96 0 0 0.2 0.2 {}
 T {never switched} 430 112 0 0 0.2 0.2 {}
+T {The master, its feed and the vref feed are series pairs of W1 L4 units: they average} 430 -60 0 0 0.2 0.2 {}
+T {mismatch over four times the area and still mirror onto single units at 12.5 nA a unit.} 430 -44 0 0 0.2 0.2 {}
 T {current master feed} 830 880 0 0 0.2 0.2 {}
 T {25 nA} 830 896 0 0 0.2 0.2 {}
 T {current master} 830 80 0 0 0.2 0.2 {}
@@ -32,9 +34,12 @@ T {0.85 V at tt, 0.89 V at most (ss).} 1630 322 0 0 0.2 0.2 {}
 T {L10 pieces keep W0.42 out of the} 1630 338 0 0 0.2 0.2 {}
 T {L16-20 bin that aborts ss runs.} 1630 354 0 0 0.2 0.2 {}
 T {vref feed: 37.5 nA} 2480 80 0 0 0.2 0.2 {}
-T {vref diode W2 L1} 2480 280 0 0 0.2 0.2 {}
-T {0.48 V at tt} 2480 296 0 0 0.2 0.2 {}
-T {0.42 to 0.52 V} 2480 312 0 0 0.2 0.2 {}
+T {series pairs 6 wide} 2480 96 0 0 0.2 0.2 {}
+T {vinj_ref diode W2 L4} 2480 250 0 0 0.2 0.2 {}
+T {stacked on vref} 2480 266 0 0 0.2 0.2 {}
+T {vref diode W5 L6} 2480 360 0 0 0.2 0.2 {}
+T {0.47 V at tt} 2480 376 0 0 0.2 0.2 {}
+T {0.42 to 0.51 V} 2480 392 0 0 0.2 0.2 {}
 T {vbc feed: 25 nA} 2880 80 0 0 0.2 0.2 {}
 T {cascode replica: 8 x W0.42 L2 in series,} 2880 290 0 0 0.2 0.2 {}
 T {diode-connected, on the tail replica.} 2880 306 0 0 0.2 0.2 {}
@@ -45,11 +50,13 @@ T {input-device copy W1 L0.3,} 3280 980 0 0 0.2 0.2 {}
 T {follower from vcm: 12.5 nA} 3280 996 0 0 0.2 0.2 {}
 T {tail replica sink} 3680 980 0 0 0.2 0.2 {}
 T {37.5 nA} 3680 996 0 0 0.2 0.2 {}
-T {vinj follower: 3 x W0.42 L10} 4380 190 0 0 0.2 0.2 {}
-T {low-Vt in series, gates at vcm;} 4380 206 0 0 0.2 0.2 {}
-T {near its zero-TC density at} 4380 222 0 0 0.2 0.2 {}
-T {25 nA: 0.23 to 0.26 V} 4380 238 0 0 0.2 0.2 {}
-T {sink: 25 nA} 4380 600 0 0 0.2 0.2 {}
+T {vinj followers: lvt W2 L4, W2 L2} 4520 190 0 0 0.2 0.2 {}
+T {12.5 nA each} 4520 206 0 0 0.2 0.2 {}
+T {vinj is vref plus one svt diode less two lvt gate-source voltages, all in weak} 4520 240 0 0 0.2 0.2 {}
+T {inversion. The svt pair falls with temperature as fast as the lvt pair, so vinj} 4520 256 0 0 0.2 0.2 {}
+T {holds 0.24 to 0.26 V; the lvt pair moves more with process, so vinj sits lowest} 4520 272 0 0 0.2 0.2 {}
+T {at the ss corners, where the MIM capacitors are largest.} 4520 288 0 0 0.2 0.2 {}
+T {sinks: 12.5 nA each} 4520 600 0 0 0.2 0.2 {}
 T {DECODE} -160 1500 0 0 0.4 0.4 {}
 T {kit inverters: pdi is pd buffered} -200 1830 0 0 0.2 0.2 {}
 T {modeb: low in fast mode} -200 1990 0 0 0.2 0.2 {}
@@ -101,8 +108,10 @@ C {iopin.sym} -320 0 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -320 1160 0 1 {name=p2 lab=avss}
 C {sky130_fd_pr/nfet3_01v8.sym} -100 900 0 0 {name=MREF L=4 W=1 body=avss nf=1 mult=20 model=nfet_01v8 spiceprefix=X}
 C {iopin.sym} -320 820 0 1 {name=p3 lab=iref}
-C {sky130_fd_pr/nfet3_01v8.sym} 300 900 0 0 {name=MFV L=4 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet3_01v8.sym} 300 100 0 0 {name=MPV L=4 W=1 body=avdd nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 900 0 0 {name=MFV1 L=4 W=1 body=avss nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 300 1000 0 0 {name=MFV2 L=4 W=1 body=avss nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 100 0 0 {name=MPV1 L=4 W=1 body=avdd nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 300 160 0 0 {name=MPV2 L=4 W=1 body=avdd nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 200 0 1 {name=l1 sig_type=std_logic lab=pgv}
 C {sky130_fd_pr/nfet3_01v8.sym} 700 900 0 0 {name=MFC L=4 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet3_01v8.sym} 700 100 0 0 {name=MPC L=4 W=1 body=avdd nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
@@ -136,10 +145,13 @@ C {sky130_fd_pr/nfet3_01v8.sym} 1900 700 0 0 {name=MDvcm12 L=10 W=0.42 body=avss
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 800 0 0 {name=MDvcm13 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 1900 900 0 0 {name=MDvcm14 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {iopin.sym} 2200 200 0 0 {name=p5 lab=vcm}
-C {sky130_fd_pr/pfet3_01v8.sym} 2350 100 0 0 {name=MPvref L=4 W=1 body=avdd nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2350 100 0 0 {name=MPvref1 L=4 W=1 body=avdd nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet3_01v8.sym} 2350 160 0 0 {name=MPvref2 L=4 W=1 body=avdd nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 2350 260 0 0 {name=MDinj L=4 W=2 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2450 210 0 1 {name=l36 sig_type=std_logic lab=vinj_ref}
 C {lab_pin.sym} 2310 100 0 0 {name=l6 sig_type=std_logic lab=pgv}
-C {sky130_fd_pr/nfet3_01v8.sym} 2350 300 0 0 {name=MDvref L=1 W=2 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {iopin.sym} 2650 200 0 0 {name=p6 lab=vref}
+C {sky130_fd_pr/nfet3_01v8.sym} 2350 370 0 0 {name=MDvref L=6 W=5 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {iopin.sym} 2650 320 0 0 {name=p6 lab=vref}
 C {sky130_fd_pr/pfet3_01v8.sym} 2750 100 0 0 {name=MPvbc L=4 W=1 body=avdd nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2710 100 0 0 {name=l7 sig_type=std_logic lab=pgv}
 C {sky130_fd_pr/nfet3_01v8.sym} 2750 300 0 0 {name=MCvbc1 L=2 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -155,13 +167,14 @@ C {lab_pin.sym} 3110 1000 0 0 {name=l8 sig_type=std_logic lab=vcm}
 C {sky130_fd_pr/nfet3_01v8.sym} 3550 1000 0 0 {name=MTvbc L=4 W=1 body=avss nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3510 1000 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {iopin.sym} 3850 200 0 0 {name=p7 lab=vbc}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 200 0 0 {name=MJ1 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 300 0 0 {name=MJ2 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 400 0 0 {name=MJ3 L=10 W=0.42 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 4210 200 0 0 {name=l10 sig_type=std_logic lab=vcm}
-C {sky130_fd_pr/nfet3_01v8.sym} 4250 620 0 0 {name=MTvinj L=4 W=1 body=avss nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 200 0 0 {name=MJ1 L=4 W=2 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4450 300 0 0 {name=MJ2 L=2 W=2 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4210 200 0 0 {name=l10 sig_type=std_logic lab=vinj_ref}
+C {sky130_fd_pr/nfet3_01v8.sym} 4250 620 0 0 {name=MTinj1 L=4 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8.sym} 4450 620 0 0 {name=MTinj2 L=4 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4410 620 0 0 {name=l37 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 4210 620 0 0 {name=l11 sig_type=std_logic lab=iref}
-C {iopin.sym} 4550 520 0 0 {name=p8 lab=vinj}
+C {iopin.sym} 4650 520 0 0 {name=p8 lab=vinj}
 C {lab_pin.sym} -320 1600 0 1 {name=l12 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} -320 2360 0 1 {name=l13 sig_type=std_logic lab=avss}
 C {iopin.sym} -320 1800 0 1 {name=p9 lab=pd}
@@ -230,13 +243,18 @@ N -140 820 -80 820 {}
 N -80 930 -80 1160 {}
 N -140 900 -140 1080 {}
 N 280 900 260 900 {}
-N 260 900 260 1080 {}
-N 320 930 320 1160 {}
+N 320 930 320 970 {}
+N 320 1030 320 1160 {}
+N 260 900 260 1000 {}
+N 260 1000 260 1080 {}
+N 280 1000 260 1000 {}
 N 320 70 320 0 {}
-N 320 130 320 200 {}
 N 320 200 320 870 {}
 N 280 100 260 100 {}
-N 260 100 260 200 {}
+N 320 190 320 200 {}
+N 260 100 260 160 {}
+N 260 160 260 200 {}
+N 280 160 260 160 {}
 N 260 200 320 200 {}
 N 320 200 380 200 {}
 N 680 900 660 900 {}
@@ -319,13 +337,21 @@ N 1920 930 1920 1160 {}
 N 1520 200 2200 200 {}
 N 2370 70 2370 0 {}
 N 2330 100 2310 100 {}
-N 2370 130 2370 200 {}
-N 2370 200 2370 270 {}
-N 2330 300 2310 300 {}
-N 2310 300 2310 200 {}
-N 2310 200 2370 200 {}
-N 2370 330 2370 1160 {}
-N 2370 200 2650 200 {}
+N 2330 160 2310 160 {}
+N 2310 100 2310 160 {}
+N 2370 190 2370 210 {}
+N 2370 210 2370 230 {}
+N 2330 260 2310 260 {}
+N 2310 260 2310 210 {}
+N 2310 210 2370 210 {}
+N 2370 210 2450 210 {}
+N 2370 290 2370 320 {}
+N 2370 320 2370 340 {}
+N 2330 370 2310 370 {}
+N 2310 370 2310 320 {}
+N 2310 320 2370 320 {}
+N 2370 320 2650 320 {}
+N 2370 400 2370 1160 {}
 N 2770 70 2770 0 {}
 N 2730 100 2710 100 {}
 N 2770 330 2770 370 {}
@@ -360,17 +386,21 @@ N 3450 1080 3170 1080 {}
 N 3530 1000 3510 1000 {}
 N 3570 1030 3570 1160 {}
 N 2770 200 3850 200 {}
-N 4270 230 4270 270 {}
-N 4230 200 4230 300 {}
-N 4270 330 4270 370 {}
-N 4230 300 4230 400 {}
 N 4270 170 4270 0 {}
 N 4230 200 4210 200 {}
-N 4270 430 4270 520 {}
-N 4270 520 4270 590 {}
 N 4230 620 4210 620 {}
+N 4270 230 4270 300 {}
+N 4270 300 4270 590 {}
+N 4270 300 4430 300 {}
+N 4470 270 4470 0 {}
+N 4270 0 4470 0 {}
+N 4470 330 4470 520 {}
+N 4470 520 4470 590 {}
+N 4430 620 4410 620 {}
+N 4470 650 4470 1160 {}
+N 4270 1160 4470 1160 {}
+N 4470 520 4650 520 {}
 N 4270 650 4270 1160 {}
-N 4270 520 4550 520 {}
 N -320 0 320 0 {}
 N 320 0 720 0 {}
 N 720 0 1120 0 {}

@@ -21,15 +21,25 @@ high at ff_hot and low at ss_cold.
 
 | line | level at tt | window over the corners | consumer |
 |---|---|---|---|
-| vcm | 0.85 V | 0.81 to 0.90 V, at most 0.90 V at every corner | preamp (+) input, through its low-pass |
-| vbc | 1.04 V | 0.99 to 1.10 V (at most 1.13 V at ss_cold), 70 mV or more above the input device's saturation edge | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
-| vref | 0.48 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
-| vinj | 0.24 V | 0.23 to 0.26 V | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
+| vcm | 0.84 V | 0.80 to 0.88 V, at most 0.90 V at every corner | preamp (+) input, through its low-pass |
+| vbc | 1.02 V | 0.97 to 1.08 V (at most 1.13 V at ss_cold), 65 mV or more above the input device's saturation edge | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
+| vref | 0.47 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
+| vinj | 0.25 V | 0.235 to 0.265 V, lowest at the ss corners | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
 
 vcm follows the NMOS threshold: it is highest at the ss corners and lowest at the ff corners, where
 the preamp's input device needs the least headroom. vbc is made from vcm through a replica of the
 input device and its cascode, so its margin above the saturation edge holds within about 40 mV over
 the corners. The margin is larger in slow mode, where the input devices run at a third of the current.
+
+vref is a W5 L6 nfet_01v8 diode at 37.5 nA, in weak inversion, so it falls with temperature (0.51 V
+at ss_cold, 0.42 V at ff_hot). vinj is taken from the same branch: a W2 L4 nfet_01v8 diode stacked on
+the vref diode gives vinj_ref, and two low-Vt followers at 12.5 nA each (W2 L4, then W2 L2) bring it
+down to vinj. The two standard-Vt diodes and the two low-Vt gate-source voltages all sit in weak
+inversion and fall with temperature at nearly the same rate, so vinj holds within 2 mV from 0 to 70 C
+at each process corner. The low-Vt devices move more with process than the diodes, so vinj is about
+10 mV lower at the ss corners and 10 mV higher at the ff corners, the opposite of the MIM capacitance,
+which is largest at the ss corners. The injected charge then stays within 2950 to 5010 e at every
+corner.
 
 ## Pins and supply
 
@@ -39,18 +49,20 @@ the corners. The margin is larger in slow mode, where the input devices run at a
 | mode, pd | dvdd logic | decoded by kit inverters on dvdd and dvss |
 | vsub | | touches no device |
 
-The bank draws 0.52 uA (fast) and 0.44 uA (slow) from avdd at tt, 0.77 and 0.70 uA with iref. In
+The bank draws 0.52 uA (fast) and 0.45 uA (slow) from avdd at tt, 0.77 and 0.70 uA with iref. In
 power-down it draws 0.43 uA with iref, for the master and the voltage lines. The current lines settle
 within 3.8 us of pd falling and within 2.6 us of a mode toggle (unit currents within 2%). A mode
 toggle moves vref by less than 0.01 mV.
 
 ## Mismatch
 
-At tt (30 samples) the unit currents spread by 9 to 11% (one sigma), vref by 4.2 mV, vcm by 11 mV,
-vinj by 9 mV and vbc's margin by 11 mV. Most of the current spread comes from the two-unit (8 um2)
-devices of the master chain, which every line of a master shares, and the rest from each line's
-single diode unit. vref's 4.2 mV exceeds the 3 mV that the offset budget gives the vref and vth
-lines together.
+At tt (30 samples) the unit currents spread by 10 to 11% (one sigma), vbs by 7%, vref by 1.3 mV,
+vcm by 8 mV, vinj by 4.4 mV and vbc's margin by 12 mV. Most of the current spread comes from the
+two-unit (8 um2) devices of the current master, which every current line shares, and the rest from
+each line's single diode unit. The voltage master, its feed from iref and the vref feed are series
+pairs of W1 L4 units (32, 32 and 48 um2), which mirror onto single units at 12.5 nA a unit while
+averaging their mismatch over four times the area. With the 30 um2 vref diode they keep vref's
+spread within the 1.5 mV that the threshold budget gives it.
 
 The pd and mode pins are digital (dvdd levels); popfe_bias decodes them with kit inverters. popfe_krum
 and popfe_disc take pd directly.

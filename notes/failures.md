@@ -111,3 +111,16 @@
 - **vcm cannot meet both 0.82 and 0.90 V.** Cause: the long diode near its zero-TC point still moves
   88 mV between ss and ff with the threshold. Fix: centred for margin on the 0.90 V row (0.889 V at
   ss_hot), so ff reads 0.815 V; the line table's lower edge is 0.81 V.
+- **vinj rose 23 mV from 0 to 70 C, and the strobe charge fell to 2606 e at ff_cold.** Cause: the
+  low-Vt follower from vcm ran in moderate inversion, so its gate-source voltage fell with
+  temperature while vcm (near its zero-TC point) stayed put. Longer followers near their own zero-TC
+  point left vinj near 0.12 V. Fix: vinj_ref is a standard-Vt diode stacked on the vref diode, and two
+  low-Vt followers at 12.5 nA each take it down to vinj; the two weak-inversion diodes cancel the two
+  followers' temperature drift (within 2 mV over 0 to 70 C) at the same 25 nA, and vinj ends lowest
+  at the ss (high MIM) corners: 2950 to 5010 e injected.
+- **vref spread by 3.1 mV rms (30 samples) against a 1.5 mV budget.** Cause: the W2 L1 vref diode
+  (2.4 mV alone) and the two-unit master, master feed and three-unit vref feed. Fix: a W5 L6 diode, and
+  series pairs of W1 L4 units for the master, its feed and the vref feed: 1.3 mV.
+- **vcm fell 13 mV and vbs 6% once the master became series pairs.** Cause: the single-unit feeds
+  (vcm, vbc, vbs) mirror a series-pair master a few % short. Left as is: vcm 0.80 to 0.88 V and vbs
+  within 9% of the table still meet their rows; the line table's vcm window moved down by 10 mV.
