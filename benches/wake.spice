@@ -127,5 +127,6 @@ echo "band_e 100" >> wake_meta.txt
 echo "pd_from_s 10e-6" >> wake_meta.txt
 echo "pd_to_s 510e-6" >> wake_meta.txt
 echo "toggle_s 10e-6" >> wake_meta.txt
+echo "toggle_quiet_s 20e-6" >> wake_meta.txt
 .endc
 .end
