@@ -70,6 +70,25 @@
   (Cf, pair, tail, fixed load) and popfe_servo (sense pair, mirror, hold switches, storage, servo
   device and its pd cut), with the servo's output leg on a port. The netlist is device for device the
   same, and the loop bench read the same 67.85 deg at tt fast 5 fF before and after.
+- **The baseline sat 780 to 1350 e low after a pd release and took up to 2.5 ms to return.** Cause:
+  in pd the servo's sense output sat at a rail (about 0.3 V) while the storage node held near 1 V;
+  closing the hold switches shared that charge into the storage (8 to 28 mV, ff_hot worst), and the
+  sense pair then slewed the storage at its full tail current while the main loop was still off
+  (up to 27 us at 1 nA). Droop in pd was 1.3 mV at ff_hot, through the stacked switches' middle node
+  that pd's edge pumped above avdd. Fix: a follower copies the storage level onto the sense output
+  through the hold, so the single hold switch has almost no voltage across it, and the hold lasts
+  45 to 57 us past pd's fall (three vbs units discharging a delay node): the storage moves 0.6 mV at
+  most through a pd cycle at every corner.
+- **After that fix the storage still sagged 4 mV over 0.3 ms after the hold closed.** Cause: with
+  vout at a rail through pd the sense mirror carried no current, and its W3 L8 gates took that long
+  to recharge. Fix: the sense gate is switched from vout to vref through the hold, so both halves
+  stay biased.
+- **Servo sense offset 5.2 mV rms at vout (30 samples, tt).** Cause: a W4 L1 low-Vt pair (3.2 mV a
+  device) on a W1 L4 PMOS mirror (2.9 mV a device). Fix: a standard-Vt W4 L3 pair and a W3 L8
+  mirror, each device its own instance: 2.1 mV rms; the larger gate on vout cost 2 deg of loop margin.
+- **A dummy on the storage node against the hold switch's charge made the step worse** (about +1 mV
+  at every corner against +0.4 mV without it). Cause: the sense output's own injection already
+  offsets the switch's, and the dummy's whole channel lands on the storage. Fix: no dummy.
 
 ## Benches
 
