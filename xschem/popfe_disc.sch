@@ -28,10 +28,12 @@ T {1.2 mV at the input. Wide, so d1 stays} 250 362 0 0 0.2 0.2 {}
 T {0.1 V under the tail at vin 0.41 V} 250 378 0 0 0.2 0.2 {}
 T {(ff_hot); longer loads left the pair} 250 394 0 0 0.2 0.2 {}
 T {in triode there.} 250 410 0 0 0.2 0.2 {}
-T {MH: hysteresis current, 2 units,} 1230 -610 0 0 0.2 0.2 {}
-T {0.1 / 0.05 uA, an eighth of the tail} 1230 -594 0 0 0.2 0.2 {}
+T {MH: hysteresis current, 3 units at L4,} 1230 -610 0 0 0.2 0.2 {}
+T {0.08 / 0.04 uA: hit must fall above the} 1230 -594 0 0 0.2 0.2 {}
+T {baseline, and at ss, slow, 1000 e sits} 1230 -578 0 0 0.2 0.2 {}
+T {only 13.9 mV over it} 1230 -562 0 0 0.2 0.2 {}
 T {MST, MSP: steer MH into the tail while hit is low and} 1000 290 0 0 0.2 0.2 {}
-T {into po while it is high, so hit falls about 14 mV below} 1000 306 0 0 0.2 0.2 {}
+T {into po while it is high, so hit falls about 11 mV below} 1000 306 0 0 0.2 0.2 {}
 T {its rising trip. hs idles at the tail level and meets po from} 1000 322 0 0 0.2 0.2 {}
 T {above as po rises, pushing it the way it goes. L0.5: off} 1000 338 0 0 0.2 0.2 {}
 T {leakage 1 pA (0.7 nA at L0.15, ff_hot).} 1000 354 0 0 0.2 0.2 {}
@@ -174,7 +176,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 1 {name=M3 L=2 W=6 nf=2 mult=1 model=nf
 C {sky130_fd_pr/nfet_01v8.sym} 860 440 0 0 {name=M4 L=2 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 440 0 0 {name=l11 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 880 440 0 1 {name=l12 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 -540 0 0 {name=MH L=2 W=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 -540 0 0 {name=MH L=4 W=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1200 -540 0 1 {name=l13 sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MST L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1080 -300 0 0 {name=l14 sig_type=std_logic lab=hit}

@@ -34,6 +34,11 @@
   and the trip was read on the pins. Fix: the bench reads vin and vth at their sources.
 - **Delay read 1.6 ns short.** Cause: ngspice's default reltol on the slow po edge. Fix: reltol 1e-4
   in the bench; a 1 ns step limit agrees within 0.3 ns.
+- **hit stayed high 27 us into the wake at ss_hot, slow, 1 nA, and was counted as a false hit.** Cause:
+  the hysteresis (14 to 16 mV) exceeded the 1000 e threshold's height at the ss corners in slow mode
+  (13.9 mV above the baseline), so hit fell only once vout dipped 1 to 2 mV below its baseline. Fix: MH
+  is 3 units at L4 in place of 2 at L2: 10.8 to 12.5 mV over the corners, and hit now falls about
+  1.5 mV above the baseline there. The disc_hyst row's 10 mV floor leaves little room below this.
 
 ## Core (preamp, Krummenacher feedback, injector)
 
