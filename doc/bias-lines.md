@@ -14,7 +14,7 @@ a few microseconds.
 | vbf | W=1 L=2 | 100 nA / 37 nA | preamp follower sink, 20 units (2.0 / 0.74 uA) |
 | vbd | W=1 L=2 | 100 nA / 50 nA | discriminator, 12 units at most (1.2 / 0.6 uA) |
 | vbk | W=1 L=4 | 2.5 nA / 2.5 nA | Krummenacher tail I_K and its fixed-load replica |
-| vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail (stays on in power-down) |
+| vbs | W=0.5 L=8 | 100 pA / 100 pA | servo sense-pair tail (1 unit), hold follower (5) and release delay (3); stays on in power-down |
 
 The currents hold within 10% of the table at every corner, with the unit's drain near 0.4 V. They run
 high at ff_hot and low at ss_cold.
