@@ -24,25 +24,39 @@ less); slow mode counts them at low power (4.5 uA or less). An occupancy counter
 ## Results
 
 Every figure below comes from the schematic: the leaf schematics with their estimated wire loads, the
-bias bank and the discriminator in place, run by `signoff run signoff/popfe.toml` (the `make check`
-run) at the five corners tt, ss_hot, ss_cold, ff_cold and ff_hot. No layout is drawn yet, so nothing is
-extracted. Rows that are not measured stand in signoff/pending with their reason.
+bias bank and the discriminator in place, run by `make check` (`signoff run signoff/popfe.toml`) on a
+clean clone at the five corners tt, ss_hot, ss_cold, ff_cold and ff_hot, both modes. Mismatch rows use
+30 fixed-seed samples at tt. No layout is drawn yet, so nothing is extracted. The ENC is an estimate
+from .noise, integrated at vout and divided by the charge gain of a 300 e pad pulse in the same run.
 
-| figure | limit | value | bench |
+| figure | limit | value (worst over the corners unless stated) | bench |
 |---|---|---|---|
+| peaking time, 0.5 fC delta-like | 60 / 250 ns | 34.6 ns fast, 88.0 ns slow | peak |
+| ENC, 10 fF detector (.noise estimate) | 150 / 100 e | 88.4 e fast, 88.6 e slow (ss_hot); 74.9 / 75.1 e at tt | noise |
+| phase margin, detector 5 to 50 fF | 55 deg | 64.9 deg fast, 67.4 deg slow (ff_hot, 5 fF) | loop |
+| phase margin of the leakage servo, 0 and 1 nA | 55 deg | 86.9 deg | servo |
+| threshold spread, untrimmed, 30 samples | 250 e | 180 e fast, 199 e slow | threshold |
+| supply current at tt, iref included | 10 / 4.5 uA | 7.26 uA fast, 3.15 uA slow | supply |
+| output shift from 0 to 1 nA of leakage | 100 e | 24.7 e | leak |
+| return to the baseline before each hit of the train | 100 e | 18.2 e | train |
 | hit train, 4000 e every 2 us, threshold at 1000 e: missed plus doubled hits | 0 | 0 at every corner, both modes, 0 and 1 nA | train |
-| return to the baseline before each hit | 100 e | 39.7 e fast, 50.6 e slow (worst) | train |
-| phase margin, detector 5 to 50 fF | 55 deg | 66.5 deg fast, 69.6 deg slow (worst, ff_hot 5 fF) | loop |
-| supply current at tt, iref included | 10 / 4.5 uA | 7.30 uA fast, 3.17 uA slow | supply |
-| hit in power-down and 1 us after release | project row, 0.1 V | 1.8 mV at most | supply |
-| charge gain, 1000 e pad pulse | none | 23.9 to 37.2 uV/e over the corners | train |
-| discriminator errors, vin 0.45 to 0.95 V | project row, 0 | 0 at every corner, both modes | disc |
-| discriminator falling-side hysteresis | project row, 10 mV | 14.0 to 16.0 mV | disc |
-| bias lines (vcm, vbc, vref, vinj, unit currents, settling after pd) | project rows | all met; currents within 9.5 %, settled in 3.7 us | bias |
-| peaking time, ENC, servo margin, threshold spread, leakage shift | see signoff/popfe.limits.toml | not measured | benches not built |
+| the same train with seeded series noise at the pad (2.19 / 2.14 mV rms at vout against .noise's 2.26 / 2.21 mV) | project row, 0 at tt | 0 in both modes | train_noisy |
+| strobe: hits on assertion / on release | project rows, 1 / 0 | 1 / 0 at every corner, both modes | strobe |
+| strobe: injected charge | project row, 2700 to 5500 e | 2964 to 4993 e | strobe |
+| wake after a 0.5 ms power-down, 0 and 1 nA: baseline within 100 e | project row, 100 us | 29.6 us, no hit once awake | wake |
+| mode toggle: baseline within 100 e / move after 20 us | project rows, 10 us / 100 e | 2.1 us / 4.5 e, no hit | wake |
+| power-up from 0 V: baseline within 100 e | none | 14 to 68 ms; one hit during it in 4 of 20 runs | wake |
+| servo device current at 0 nA: corners / every mismatch sample | project rows, 0.1 nA | 0.38 nA / 0.33 nA (1.37 to 1.50 nA at 1 nA) | servo, threshold |
+| charge gain, 300 to 8000 e pad pulses | none | 24.0 to 38.2 uV/e; 8000 e swings vout 196 mV at ss_cold | peak |
+| discriminator errors, vin 0.45 to 0.95 V / falling-side hysteresis | project rows, 0 / 10 mV | 0 / 10.8 to 12.4 mV | disc |
+| hit in power-down and 1 us after release | project row, 0.1 V | 1.5 mV at most | supply |
+| bias lines (vcm, vbc, vref, vinj, unit currents, settling after pd) | project rows | all met; currents within 9.6 %, settled in 3.7 us | bias |
+| ENC, fast mode, stretch / threshold spread, stretch | 80 e / 120 e | missed: 88.4 e / 180 and 199 e (printed, gate nothing) | noise, threshold |
 | model, occupancy counter, flow | see signoff/popfe.limits.toml | not measured | not built |
 
-The whole CI run (.ci/run on a clean clone with an empty HOME, 8 cores) took 130 s.
+Power-up is slow because the servo's storage node charges from 0 V at the sense tail's 100 pA; the
+counter's enable is meant to stay low until the baseline settles. The make check run took 11 minutes
+on 8 cores.
 
 ## Tools this project needs
 
@@ -65,8 +79,9 @@ $PDK_ROOT.
 - spice/: popfe_krum (the Krummenacher pair and its servo), popfe_core and popfe_channel, the SPICE
   levels above the leaves; spice/wires/ holds each block's estimated wire loads, the cage's coupling
   into Cf among them
-- benches/: plain ngspice decks (train, loop, supply, disc, bias), the pad model, the bench fixture,
-  Tian's probe (tian.inc) and the train's hit count (hits.tcl)
+- benches/: plain ngspice decks (train, train_noisy, peak, noise, loop, servo, threshold, leak,
+  supply, strobe, wake, disc, bias), the pad model, the bench fixture, and the measurements they
+  include or run afterwards (Tian's probe in tian.inc, the hit count in hits.tcl, and others)
 - tests/: known-answer and bad-input tests of the project's own measurements (`make test`)
 - signoff/: popfe.toml, the copy of the locked limits, and pending
 - doc/: bias-lines.md (the line table every block is built to), design_review.rst
