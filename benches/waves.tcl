@@ -1,0 +1,88 @@
+proc fail {message} {
+    puts stderr "[file tail $::argv0]: $message"
+    exit 1
+}
+
+proc read_meta {path keys} {
+    if {![file readable $path]} { fail "no file $path" }
+    set meta [dict create]
+    set channel [open $path]
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            close $channel
+            fail "garbled line in $path: $line"
+        }
+        dict set meta [lindex $line 0] [lindex $line 1]
+    }
+    close $channel
+    foreach key $keys {
+        if {![dict exists $meta $key]} { fail "$path has no $key" }
+    }
+    return $meta
+}
+
+# Columns time, v(hit) and v(vout) of a wrdata file, as three lists.
+proc read_waves {path} {
+    if {![file readable $path]} { fail "no file $path" }
+    set channel [open $path]
+    set header {}
+    set rows {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {$header eq ""} {
+            set header [string tolower $line]
+            continue
+        }
+        if {[llength $line] != [llength $header]} {
+            close $channel
+            fail "line $number of $path has [llength $line] fields, the header [llength $header]"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [regexp -nocase {nan|inf} $field]} {
+                close $channel
+                fail "line $number of $path is not numeric: $line"
+            }
+        }
+        lappend rows $line
+    }
+    close $channel
+    set columns [dict create]
+    foreach name {time v(hit) v(vout)} {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} { fail "$path has no column $name" }
+        dict set columns $name $index
+    }
+    if {[llength $rows] < 2} { fail "$path holds fewer than two points" }
+    set time {}
+    set hit {}
+    set vout {}
+    set last -1e99
+    foreach row $rows {
+        set t [lindex $row [dict get $columns time]]
+        if {$t < $last} { fail "time runs backwards in $path at $t" }
+        set last $t
+        lappend time $t
+        lappend hit [lindex $row [dict get $columns v(hit)]]
+        lappend vout [lindex $row [dict get $columns v(vout)]]
+    }
+    return [list $time $hit $vout]
+}
+
+proc value_at {time values t} {
+    set n [llength $time]
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} { fail "no data at $t s" }
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $time $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+}
