@@ -1,55 +1,6 @@
 .control
-* SETTLED START
-* The deck puts pad pulses of charge q at 500 ns and every 2 us, and holds the noise source vnoise
-* at 0 until it sets noise_td to 0.
-tran 1n 1.3u 0 5n
-let base = v(vout)[0]
-meas tran idle find v(vout) at=450n
-let drift = abs(idle - base)
-if drift gt 0.5m
-  echo "error: vout moves $&drift V before the first pulse: start not settled"
-  quit 1
-end
-let gain_uv_per_e = (vecmax(v(vout)) - base)/1000*1e6
-if gain_uv_per_e le 1
-  echo "error: the 1000 e pulse gives $&gain_uv_per_e uV/e: no gain measured"
-  quit 1
-end
-set vgain = "$&gain_uv_per_e"
-
-* THRESHOLD SEARCH AT 1000 E, NO NOISE
-* An included line takes a $ after a blank as a comment, so no blank stands before one.
-let top = base + 0.1
-set vbase = "$&base"
-set vtop = "$&top"
-set vlo = "$&base"
-set vhi = "$&top"
-let logic_half = 0.5*v(dvdd)[0]
-set vhalf = "$&logic_half"
-repeat 9
-  let mid = ($vlo+$vhi)/2
-  set vmid = "$&mid"
-  alter vvth dc=$&mid
-  tran 1n 1.3u 0 5n
-  let fired = vecmax(v(hit)) gt ($vhalf)
-  if fired
-    set vlo = "$vmid"
-  else
-    set vhi = "$vmid"
-  end
-end
-let lo = ($vlo)
-let hi = ($vhi)
-if (lo eq ($vbase))
-  echo "error: the 1000 e pulse fires at no threshold above the baseline"
-  quit 1
-end
-if (hi eq ($vtop))
-  echo "error: the 1000 e pulse fires at every threshold searched"
-  quit 1
-end
-let vth_mv = (lo-$vbase)*1000
-set vvth_mv = "$&vth_mv"
+* The deck holds the noise source vnoise at 0 until it sets noise_td to 0. An included line takes
+* a $ after a blank as a comment, so no blank stands before one.
 
 * NOISE ESTIMATE AT THE THRESHOLD
 * KLU breaks .noise, so the deck leaves the solver alone. A save list leaves .noise nothing to keep,
@@ -136,9 +87,6 @@ end
 let window_mean = window_sum/window_points
 let vnoise_tran_uv = sqrt(window_square/window_points - window_mean*window_mean)*1e6
 let noise_sd_mv = ($vsd)*1000
-echo "base = $vbase"
-echo "gain_uv_per_e = $vgain"
-echo "vth_mv = $vvth_mv"
 echo "vnoise_uv = $vtarget"
 echo "noise_sd_mv = $&noise_sd_mv"
 echo "vnoise_tran_uv = $&vnoise_tran_uv"

@@ -22,5 +22,6 @@ vnoise pad_return 0 dc 0 trrandom(2 2n {noise_td} {noise_sd} 0)
 .control
 save v(vout) v(hit) v(dvdd)
 .endc
+.include benches/search.inc
 .include benches/train_noisy.inc
 .end

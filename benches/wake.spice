@@ -21,57 +21,10 @@ xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
 .control
 set num_threads=1
 save v(vout) v(hit) v(dvdd)
+.endc
+.include benches/search.inc
 
-* SETTLED START
-tran 1n 1.3u 0 5n
-let base = v(vout)[0]
-meas tran idle find v(vout) at=450n
-let drift = abs(idle - base)
-if drift gt 0.5m
-  echo "error: vout moves $&drift V before the first pulse: start not settled"
-  quit 1
-end
-let gain_uv_per_e = (vecmax(v(vout)) - base)/1000*1e6
-if gain_uv_per_e le 0
-  echo "error: the 1000 e pad pulse moves vout by $&gain_uv_per_e uV/e"
-  quit 1
-end
-echo "gain_uv_per_e = $&gain_uv_per_e"
-set vgain = "$&gain_uv_per_e"
-
-* THRESHOLD SEARCH AT 1000 E
-* Vectors live in the plot of their run, so the bracket is carried in variables.
-let top = base + 0.1
-set vbase = "$&base"
-set vtop = "$&top"
-set vlo = "$&base"
-set vhi = "$&top"
-let logic_half = 0.5*v(dvdd)[0]
-set vhalf = "$&logic_half"
-repeat 9
-  let mid = ($vlo + $vhi)/2
-  set vmid = "$&mid"
-  alter vvth dc = $&mid
-  tran 1n 1.3u 0 5n
-  let fired = vecmax(v(hit)) gt $vhalf
-  if fired
-    set vlo = "$vmid"
-  else
-    set vhi = "$vmid"
-  end
-end
-let lo = $vlo
-let hi = $vhi
-if lo = $vbase
-  echo "error: the 1000 e pulse fires at no threshold above the baseline"
-  quit 1
-end
-if hi = $vtop
-  echo "error: the 1000 e pulse fires at every threshold searched"
-  quit 1
-end
-let vth_mv = (lo - $vbase)*1000
-echo "vth_mv = $&vth_mv"
+.control
 set wr_singlescale
 set wr_vecnames
 

@@ -17,5 +17,6 @@ bhit hit 0 v = 0.9*(1 + tanh((v(vout) - v(vth))/0.1m))
 set num_threads=1
 save v(vout) v(hit) v(dvdd)
 .endc
+.include ../../benches/search.inc
 .include ../../benches/train_noisy.inc
 .end
