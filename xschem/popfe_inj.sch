@@ -9,7 +9,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 120 40 0 0 {name=MIN L=0.15 W=0.42 nf=1 mult=1 mo
 C {sky130_fd_pr/nfet_01v8.sym} 380 -60 0 0 {name=MSV L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 380 40 0 0 {name=MSG L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -10 1 0 {name=CI model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -210 0 0 {name=MCV L=5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 510 -210 3 0 {name=CV model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {iopin.sym} 820 -10 0 0 {name=p1 lab=in}
 C {iopin.sym} 0 -10 0 1 {name=p2 lab=strobe}
 C {iopin.sym} 280 -150 0 1 {name=p3 lab=vinj}
@@ -52,13 +52,7 @@ N 280 -150 400 -150 {lab=vinj}
 N 400 -90 400 -150 {lab=vinj}
 N 400 -150 400 -210 {lab=vinj}
 N 400 -210 480 -210 {lab=vinj}
-N 520 -240 600 -240 {lab=avdd}
-N 600 -240 600 -210 {lab=avdd}
-N 520 -210 600 -210 {lab=avdd}
-N 600 -210 600 -180 {lab=avdd}
-N 600 -180 520 -180 {lab=avdd}
-N 520 -180 520 -150 {lab=avdd}
-C {lab_pin.sym} 520 -150 0 1 {name=l15 sig_type=std_logic lab=avdd}
+C {lab_pin.sym} 540 -210 0 1 {name=l15 sig_type=std_logic lab=avss}
 T {Cinj, 1 x 1 um: 2.65 fF x 0.24 V is 4000 e} 580 -50 0 0 0.2 0.2 {}
 T {STROBE INVERTER} 20 -200 0 0 0.3 0.3 {}
 T {minimum size,
@@ -68,5 +62,6 @@ T {far plate rests at vinj
 while strobe is low} 420 -120 0 0 0.2 0.2 {}
 T {pulled to avss while strobe is high:
 assertion injects electrons} 420 100 0 0 0.2 0.2 {}
-T {vinj decoupling: PMOS gate at vinj, channel at avdd,
-fully inverted, about 200 fF} 420 -300 0 0 0.2 0.2 {}
+T {vinj decoupling, 10 x 10 um MIM, about 200 fF:
+to avss, since avdd steps through it
+would inject into Cinj} 420 -300 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 1 {name=MSM L=8 W=3 nf=1 mult=1 model=
 C {sky130_fd_pr/pfet_01v8.sym} 420 -500 0 0 {name=MSO L=8 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 160 -300 0 0 {name=MSB L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -300 0 1 {name=MSA L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 290 -160 0 0 {name=MST L=8 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 290 -160 0 0 {name=MST L=8 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {iopin.sym} 1560 -560 0 0 {name=p1 lab=avdd}
 C {lab_pin.sym} 130 -500 0 0 {name=l1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 490 -500 0 1 {name=l2 sig_type=std_logic lab=avdd}
@@ -36,8 +36,8 @@ C {lab_pin.sym} 810 -410 0 1 {name=l13 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1170 -410 0 1 {name=l14 sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -290 0 1 {name=MFM L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 960 -290 0 0 {name=MFO L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 760 -170 0 0 {name=MFA L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -170 0 1 {name=MFB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 760 -170 0 0 {name=MFA L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -170 0 1 {name=MFB L=1 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -70 0 0 {name=MFT L=8 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -320 0 0 {name=l15 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1020 -320 0 1 {name=l16 sig_type=std_logic lab=avdd}
@@ -48,7 +48,8 @@ C {lab_pin.sym} 830 -170 0 1 {name=l20 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 930 -170 0 0 {name=l21 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 800 -70 0 0 {name=l22 sig_type=std_logic lab=vbs}
 C {lab_pin.sym} 930 -70 0 1 {name=l23 sig_type=std_logic lab=avss}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -100 0 0 {name=MCS L=7 W=7 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -100 3 0 {name=CS model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1280 -100 0 1 {name=l48 sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 -350 0 0 {name=MPC L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 -250 0 0 {name=MPS L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -60 0 1 {name=l24 sig_type=std_logic lab=vs}
@@ -168,13 +169,6 @@ N 1120 -250 1120 -100 {lab=vs}
 N 1120 -100 1220 -100 {lab=vs}
 N 1120 -250 1340 -250 {lab=vs}
 N 1120 -100 1120 -60 {lab=vs}
-N 1260 -130 1300 -130 {lab=avss}
-N 1300 -130 1300 -100 {lab=avss}
-N 1300 -100 1300 -70 {lab=avss}
-N 1300 -70 1260 -70 {lab=avss}
-N 1260 -100 1300 -100 {lab=avss}
-N 1300 -70 1300 0 {lab=avss}
-N 1260 0 1300 0 {lab=avss}
 N 1380 -380 1380 -560 {lab=avdd}
 N 1340 -350 1300 -350 {lab=pd}
 N 1380 -350 1430 -350 {lab=avdd}
@@ -240,8 +234,9 @@ T {sense pair W4 L3, standard Vt:
 12 um2 each for offset;
 its gate on vout costs
 about 2 deg of loop margin} 200 -390 0 0 0.2 0.2 {}
-T {sense tail, one vbs unit:
-100 pA sets the 1 ms loop} 330 -150 0 0 0.2 0.2 {}
+T {sense tail, two vbs units:
+200 pA into 0.6 pF sets the
+0.2 ms loop at 1 nA} 330 -150 0 0 0.2 0.2 {}
 T {SENSE INPUT} 560 -520 0 0 0.3 0.3 {}
 T {The sense gate sits on vref
 through the hold, so that the
@@ -254,12 +249,15 @@ across it in hold} 1140 -500 0 0 0.2 0.2 {}
 T {follower onto so in hold,
 long: off on a pA node} 560 -470 0 0 0.2 0.2 {}
 T {HOLD FOLLOWER} 760 -380 0 0 0.3 0.3 {}
+T {pair W0.5 L1: its gate is the only
+storage load to avss, so small} 640 -130 0 0 0.2 0.2 {}
 T {Five vbs units keep so within about
 15 mV of vs in hold, so that closing
 the hold shares almost no charge.} 900 -40 0 0 0.2 0.2 {}
 T {STORAGE AND SERVO DEVICE} 1180 -640 0 0 0.3 0.3 {}
-T {storage, 4 x 49 um2 MOS:
-about 1.6 pF} 1320 -120 0 0 0.2 0.2 {}
+T {storage MIM to avdd, 17 x 17 um:
+about 0.6 pF, so avdd steps
+leave the servo current alone} 1320 -120 0 0 0.2 0.2 {}
 T {servo device: 0.4 nA at
 no leakage, 1.4 nA at 1 nA} 1420 -250 0 0 0.2 0.2 {}
 T {cuts the servo leg in power-down,
