@@ -12,31 +12,6 @@ proc rising_edges {time hit threshold from} {
     return $count
 }
 
-# Time from which vout stays within band of level, searched from the time from on. The baseline must
-# then hold for at least as long as it took to get there, or it is not taken as settled.
-proc settle_time {path time vout from level band} {
-    set entered $from
-    set previous_t {}
-    set previous_distance {}
-    foreach t $time v $vout {
-        if {$t < $from} continue
-        set distance [expr {abs($v - $level)}]
-        if {$distance > $band} {
-            set entered {}
-        } elseif {$entered eq ""} {
-            set entered [expr {$previous_t + ($t - $previous_t) * ($previous_distance - $band) / ($previous_distance - $distance)}]
-        }
-        set previous_t $t
-        set previous_distance $distance
-    }
-    if {$previous_t eq ""} { fail "$path holds no data after $from s" }
-    if {$entered eq ""} { fail "vout in $path ends outside the band" }
-    if {[lindex $time end] - $entered < $entered - $from} {
-        fail "vout in $path enters the band at $entered s, too late in the run to call it settled"
-    }
-    return $entered
-}
-
 set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
 if {$folder eq ""} { fail "usage: tclsh wake.tcl FOLDER (or SIGNOFF_DIR set)" }
 set meta [read_meta [file join $folder wake_meta.txt] {gain_uv_per_e idle_v hit_threshold_v band_e pd_from_s pd_to_s toggle_s toggle_quiet_s}]

@@ -86,3 +86,28 @@ proc value_at {time values t} {
         }
     }
 }
+
+# Time from which vout stays within band of level, searched from the time from on. The baseline must
+# then hold for at least as long as it took to get there, or it is not taken as settled.
+proc settle_time {path time vout from level band} {
+    set entered $from
+    set previous_t {}
+    set previous_distance {}
+    foreach t $time v $vout {
+        if {$t < $from} continue
+        set distance [expr {abs($v - $level)}]
+        if {$distance > $band} {
+            set entered {}
+        } elseif {$entered eq ""} {
+            set entered [expr {$previous_t + ($t - $previous_t) * ($previous_distance - $band) / ($previous_distance - $distance)}]
+        }
+        set previous_t $t
+        set previous_distance $distance
+    }
+    if {$previous_t eq ""} { fail "$path holds no data after $from s" }
+    if {$entered eq ""} { fail "vout in $path ends outside the band" }
+    if {[lindex $time end] - $entered < $entered - $from} {
+        fail "vout in $path enters the band at $entered s, too late in the run to call it settled"
+    }
+    return $entered
+}
