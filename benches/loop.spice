@@ -16,7 +16,7 @@ rvth vth_source vth 10k
 cvth vth 0 100f
 
 * CORE LEAVES, LOOP BROKEN AT THE FOLLOWER OUTPUT
-xpreamp in vcm loopa vbn vbc vbf avdd 0 0 popfe_preamp
+xpreamp in vcm loopa vbn vbc vbf pd avdd 0 0 popfe_preamp
 xpreamp_wires in loopb 0 popfe_preamp_wires
 vprobe loopb loopa dc 0 ac 0
 iprobe 0 loopb dc 0 ac 0

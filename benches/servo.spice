@@ -16,7 +16,7 @@ cvth vth 0 100f
 
 * CORE LEAVES, SERVO LEG BROKEN BETWEEN ITS DEVICE AND THE INPUT
 * loopb is the preamp's input node; the servo device drives loopa.
-xpreamp loopb vcm vout vbn vbc vbf avdd 0 0 popfe_preamp
+xpreamp loopb vcm vout vbn vbc vbf pd avdd 0 0 popfe_preamp
 xpreamp_wires loopb vout 0 popfe_preamp_wires
 xpair loopb vout vref vbk avdd 0 0 popfe_kpair
 xservo loopa vout vref vbs pd avdd 0 0 popfe_servo

@@ -26,7 +26,7 @@ rvth vth_source vth 10k
 cvth vth 0 100f
 
 * CORE LEAVES, AMMETER IN THE SERVO'S OUTPUT LEG
-xpreamp in vcm vout vbn vbc vbf avdd 0 0 popfe_preamp
+xpreamp in vcm vout vbn vbc vbf pd avdd 0 0 popfe_preamp
 xpreamp_wires in vout 0 popfe_preamp_wires
 xpair in vout vref vbk avdd 0 0 popfe_kpair
 xservo servo_out vout vref vbs pd avdd 0 0 popfe_servo

@@ -26,6 +26,28 @@ C {iopin.sym} 920 40 0 1 {name=p6 lab=vbf}
 C {iopin.sym} 1160 -280 0 0 {name=p7 lab=avdd}
 C {iopin.sym} 1160 300 0 0 {name=p8 lab=avss}
 C {iopin.sym} 1160 360 0 0 {name=p9 lab=vsub}
+C {sky130_fd_pr/pfet_01v8.sym} 150 0 0 0 {name=MRS L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 80 -170 0 0 {name=MGP L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -110 0 0 {name=MGN L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {iopin.sym} 0 -140 0 1 {name=p10 lab=pd}
+C {lab_pin.sym} 100 -200 0 1 {name=l20 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 140 -170 0 1 {name=l21 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 100 -80 0 1 {name=l22 sig_type=std_logic lab=avss}
+C {lab_pin.sym} 140 -110 0 1 {name=l23 sig_type=std_logic lab=avss}
+N 90 -70 170 -70 {lab=inp}
+N 170 -70 170 -30 {lab=inp}
+N 170 30 170 70 {lab=inpf}
+N 170 0 210 0 {lab=inpf}
+N 210 0 210 70 {lab=inpf}
+N 100 -140 130 -140 {lab=pdg}
+N 130 -140 130 0 {lab=pdg}
+N 0 -140 40 -140 {lab=pd}
+N 40 -170 60 -170 {lab=pd}
+N 40 -170 40 -140 {lab=pd}
+N 40 -140 40 -110 {lab=pd}
+N 40 -110 60 -110 {lab=pd}
+N 100 -170 140 -170 {lab=inp}
+N 100 -110 140 -110 {lab=avss}
 C {noconn.sym} 1160 360 0 0 {name=l10}
 N -100 -70 -40 -70 {lab=inp}
 N -40 -40 -40 -70 {lab=inp}
@@ -39,7 +61,9 @@ N -40 70 0 70 {lab=inpf}
 N 0 70 90 70 {lab=inpf}
 N 0 40 90 40 {lab=inpf}
 N 90 40 90 70 {lab=inpf}
-N 90 70 260 70 {lab=inpf}
+N 90 70 170 70 {lab=inpf}
+N 170 70 210 70 {lab=inpf}
+N 210 70 260 70 {lab=inpf}
 N 0 70 0 100 {lab=inpf}
 N 0 160 0 300 {lab=avss}
 N 640 70 680 70 {lab=inn}
@@ -101,6 +125,11 @@ N 1000 300 1160 300 {lab=avss}
 T {VCM LOW-PASS} -200 -170 0 0 0.3 0.3 {}
 T {pseudo-resistor, each well on its own
 source so no junction is forward biased} -300 -15 0 0 0.2 0.2 {}
+T {pd shorts the filter, so a wake
+or power-up starts it at vcm. Its gate
+idles at vcm and its well on the filter,
+so off it leaks no more than the
+pseudo-resistor; driven from vcm} 220 -40 0 0 0.2 0.2 {}
 T {5 x 5 um MIM, about 60 fF:
 corner far below 20 kHz} -230 180 0 0 0.2 0.2 {}
 T {INPUT PAIR} 130 160 0 0 0.3 0.3 {}
