@@ -1,11 +1,13 @@
 #   make            the main job: the hit train at typical, both modes, figures printed
 #   make check      the whole test: netlists, measurement tests, signoff run on every configuration
+#   make crossings  each block's shortest bench at the crossings of the corners, into notes/crossings.md
 SHELL := /bin/bash
 CELLS := popfe_preamp popfe_kpair popfe_servo popfe_inj popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 4
 
-.PHONY: all sim netlists test check clean
+.PHONY: all sim netlists test check crossings clean
 all: sim
 
 netlists: $(NETLISTS)
@@ -31,6 +33,10 @@ check: netlists test
 	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || rc=1; \
 	done; \
 	exit $$rc
+
+# Outside CI: signoff sim at the corners of crossings/popfe_crossings.toml, tabulated by the script.
+crossings: netlists
+	tclsh crossings/crossings.tcl run crossings/popfe_crossings.toml $(JOBS) notes/crossings.md
 
 clean:
 	rm -rf build
