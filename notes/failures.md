@@ -94,6 +94,28 @@
 - **A dummy on the storage node against the hold switch's charge made the step worse** (about +1 mV
   at every corner against +0.4 mV without it). Cause: the sense output's own injection already
   offsets the switch's, and the dummy's whole channel lands on the storage. Fix: no dummy.
+- **A 50 mV avdd step fired a false hit and left the baseline 100 to 170 e off.** Cause: the vinj
+  decoupling was a PMOS gate capacitor whose channel sat at avdd, so the step moved vinj by 45 mV and
+  Cinj carried that into the input (about 900 e); and the servo's storage, then an NMOS capacitor to
+  avss, let avdd move the servo device's gate-source voltage one for one. Fix: vinj decoupled by a
+  10 x 10 um MIM to avss; the storage is a MIM to avdd.
+- **With the storage on avdd, a step still shifted the baseline by 40 e at ss and 1 nA.** Cause: the
+  hold follower's W2 L2 input gate was 4% of the storage's capacitance to avss, so vs followed a step
+  only to 96%. Fix: a W0.5 L1 follower pair and a 17 x 17 um storage (0.6 pF) with a two-unit sense
+  tail, which keeps the loop's speed; the step bench reads 87 e at worst with the train's own drift in.
+- **The faster servo raised return_e at 1 nA from 18 e to 73 e.** Cause: the servo takes the train's
+  mean current for leakage (4000 e every 2 us is 0.32 nA). Kept: the storage and tail were sized so
+  that the servo's crossover at 1 nA stays near 1 kHz (a time constant above 150 us), which leaves
+  return_fast and return_slow under 80 e.
+- **A power-up never settled within 2 s once ngspice's gmin was lowered.** Cause: the vcm filter's
+  pseudo-resistor charges its 60 fF from 0 V through its subthreshold current alone over the last few
+  hundred millivolts; with the default gmin of 1 pS the junctions' gmin had been doing that in
+  milliseconds. Fix: a switch shorts the filter while pd is high, and pd is held through the supply
+  ramp; power-up now takes 3 to 8 ms, set by the servo acquiring from a storage that starts at avdd.
+- **The first filter switch pulled the filtered vcm to 0.36 V and the gain to 2.6 uV/e.** Cause: an
+  NMOS switch with its gate at avss leaks from the filter node (drain to body) more than the
+  pseudo-resistor can supply. Fix: a PMOS switch whose well sits on the filter node and whose gate
+  idles at vcm, driven by an inverter supplied from vcm, so that off it is one more pseudo-resistor.
 
 ## Benches
 
@@ -131,6 +153,20 @@
 - **The wake run rang from point to point.** Cause: the trapezoidal rule with steps of microseconds
   between edges gave numerical false hits and wrong settling times. Fix: `.option method=gear`, which
   agreed with checks at 0.5 us and 20 us steps.
+- **The supply step bench stepped nothing.** Cause: ngspice's reset re-reads the circuit and drops
+  every alter made before it. Fix: the steps are altered in after the reset.
+- **A 3.6 ms leakage-step run lost every pad pulse after the first.** Cause: the pad pulse's 100 fs top
+  is below the breakpoint resolution of a run that long. Fix: the top is a pad parameter (100 fs by
+  default, 50 ps in the leakage-step bench) and the amplitudes count its charge; tests/cases/pad_long
+  checks the charge of the last pulse of such a run.
+- **The servo's held storage drifted 1.3 mV/ms in pd at ff_hot.** Cause: ngspice's default gmin of
+  1 pS across the hold switch's junction, 0.6 pA, ten times the kit's own junction leakage there.
+  Fix: the wake bench sets gmin to 1 fS; the drift is then 0.13 mV/ms and a 10 ms pd still wakes in
+  26 us at 1 nA.
+- **The leakage step under the whole train never came back within 100 e of the idle level.** Cause:
+  under a hit every 2 us the servo takes the train's mean current for leakage and the baseline settles
+  about 810 e below idle (the row's reference), so the band is never reached. Kept: the row runs with a
+  hit every 100 us; notes/leakstep-train.md records the train version.
 
 ## popfe_bias (bias bank)
 
