@@ -165,3 +165,38 @@
 - **vcm fell 13 mV and vbs 6% once the master became series pairs.** Cause: the single-unit feeds
   (vcm, vbc, vbs) mirror a series-pair master a few % short. Left as is: vcm 0.80 to 0.88 V and vbs
   within 9% of the table still meet their rows; the line table's vcm window moved down by 10 mV.
+
+## popfe_disc falling trip, blanking and the floor bench
+
+- **The hysteresis could not both guard the noisy return and let hit fall on a risen baseline.** At ss
+  in slow mode the 1000 e threshold stands 13.9 mV above the baseline, and the 10.8 to 12.4 mV
+  hysteresis left hit stuck high once the baseline rose by about 60 e. A hysteresis that scales with
+  the threshold's height does no better at the worst corner, since it must still reach 4.5 sigma there.
+  Fix: MH is 1 unit at L4 (hit falls a few mV under its rising trip), and a blanking clamp (MXA)
+  holds x high for 0.15 / 0.35 us after hit falls (tt), which keeps the re-crossing margin at 6.9
+  sigma or more.
+- **hit fired about 1.4 us after pd's release (disc bench, tt, fast mode, last segment).** Cause: the
+  pair's tail (about 0.3 pF with the wells and gates) charges first, and d1's large mirror gates lag
+  po, so po crossed the inverter's trip for 0.2 us. The old 11 mV hysteresis then held hit high until
+  the bench's ramp, so the ramp window counted this edge as its one hit and the fault stayed hidden.
+  Fix: a second blanking node hw, pulled to avss in pd and charged by one PMOS unit into 34 fF once
+  vbp comes down, holds x high through the wake (MXW).
+- **A blanking timer discharged by one vbd unit did not cover the wake.** Cause: vbp, and with it the
+  tail, comes up about 0.8 us after vbd. Fix: the timers charge from vbp (one PMOS unit each).
+- **A clamp on x through a switch gated by hit made hit chatter on slow ramps.** With the switch next
+  to x, hit's rising edge kicked x back up through its gate; with it next to avdd, its middle node
+  (kicked above avdd) dumped charge into x as the timer reset, and hit fired 13 times on one ramp.
+  Fix: one clamp device on x whose gate hb is taken down by CC from hit's falling edge, so nothing on
+  x switches with hit itself.
+- **In slow mode hit bounced back up as it fell (the floor bench read every step as a second hit).**
+  Cause: x crosses the NOR's threshold in tens of ns, and hb's fall coupled through MXA's gate into x
+  before MXA conducted. Fix: CX (2.65 fF from n2 to x) kicks x the way it is going at both edges.
+- **The floor bench's step that lowers vth kept hit high instead of firing a second hit.** Cause: the
+  step started at the interpolated fall and raced it. Fix: it starts 1 ns after the fall, which reads
+  the return's slope times about 2.5 ns high.
+- **A step of 1.2 threshold heights fired no second hit at ss_cold in slow mode.** Cause: it left 2.5
+  mV of overdrive on the settled baseline, and the slow starved inverter had not switched 2 us later.
+  Fix: a step of two heights must fire.
+- **The floor bench's margin search read the same answer at every step.** Cause: `gt $vtfall` in an
+  included file, where a $ after a blank starts a comment, so the decision vector was never made and
+  kept an older value. Fix: `gt ($vtfall)`, and every decision vector is set to -1 first and checked.
