@@ -1,7 +1,7 @@
 .control
-* The deck drives vth through vvth, steps it down by step_v at step_at through vstep, puts a pad
-* pulse of charge q at 500 ns and saves v(vout), v(hit) and v(dvdd); benches/search.inc has run
-* first. An included line takes a $ after a blank as a comment, so no blank stands before one.
+* The deck drives vth through vvth, and through vstep kicks it up by kick_v from kick_at to
+* kick_end and steps it down by step_v at step_at; it puts a pad pulse of charge q at 500 ns and saves
+* v(vout), v(hit) and v(dvdd). benches/search.inc has run first. An included line takes a $ after a blank as a comment, so no blank stands before one.
 
 * NOISE AT VOUT, THRESHOLD AT 1000 E
 * KLU breaks .noise, so the deck leaves the solver alone. A save list leaves .noise nothing to keep,
@@ -52,7 +52,19 @@ if high[n-1] gt 0
   echo "error: hit does not fall within 2 us at the 1000 e threshold"
   quit 1
 end
-set vtfall = "$&tfall"
+let above = v(vout) gt ($vlo)
+let down = above[0,n-2]*(1 - above[1,n-1])*(time[1,n-1] gt 500n)
+let tcross = -1
+let tcross = vecmin(time[1,n-1]*down + (1 - down))
+if tcross le 500n
+  echo "error: vout does not come back through the 1000 e threshold"
+  quit 1
+end
+if tcross gt tfall
+  echo "error: hit falls before vout comes back through the 1000 e threshold"
+  quit 1
+end
+set vtcross = "$&tcross"
 
 * LOWEST THRESHOLD AT WHICH HIT STILL FALLS
 * Seven halvings between the baseline and the 1000 e threshold. A threshold counts only where hit
@@ -111,21 +123,53 @@ let floor_e = ($qhi)
 echo "floor_e = $&floor_e"
 
 * RE-CROSSING MARGIN
-* vth steps down by step_v just after hit falls from the 4000 e pulse at the 1000 e threshold and
-* stays there, as a lasting excursion of vout would: a second hit fires once step_v passes the least
-* distance from vout to the trip at any time from the fall on. The step starts 1 ns after the fall,
-* since one that races the fall keeps hit high instead; with its 1 ns edge and vth's 1 ns source
-* it reads the return's slope times about 2.5 ns high. The distance cannot exceed the threshold's
-* height and the comparator's own overdrive, so a step of two heights must fire; eight halvings find
-* the largest step that does not. At ss_cold in slow mode 1.2 heights left only 2.5 mV of overdrive
-* on the settled baseline, and the slow starved inverter had not switched 2 us later.
+* Noise on the return can make hit fall early and then carry vout back over the trip. So hit is
+* made to fall where the clean return comes back through vth: vth is kicked up by two threshold
+* heights from that moment until 1 ns after hit falls (kick_at, kick_end). 1 ns after the kick, vth
+* steps down by step_v and stays there, as a lasting excursion of vout would: a second hit fires
+* once step_v passes the least distance from vout to the trip at any time from then on. A step that
+* raced the fall would keep hit high instead. The distance cannot exceed the threshold's height and
+* the comparator's own overdrive, so a step of two heights must fire (at ss_cold in slow mode 1.2
+* heights left 2.5 mV of overdrive and the slow inverter had not switched 2 us later); eight halvings
+* find the largest step that does not.
 let height = ($vlo)-($vbase)
 let top = 2*height
-let step_start = ($vtfall) + 1n
-set alo = "0"
-set ahi = "$&top"
+let kick_long = ($vtcross) + 200n
+set vtop = "$&top"
+set vkickend = "$&kick_long"
 alterparam q=4000
-alterparam step_at=$&step_start
+alterparam kick_at=$vtcross
+alterparam kick_end=$vkickend
+alterparam kick_v=$vtop
+reset
+alter vvth dc=$vlo
+tran 1n 2.5u 0 5n
+let n = length(time)
+let high = v(hit) gt ($vhalf)
+let fall = high[0,n-2]*(1 - high[1,n-1])*(time[1,n-1] gt 500n)
+let before = v(hit)[0,n-2]
+let after = v(hit)[1,n-1]
+let share = (before - ($vhalf))/((before - after)*fall + (1 - fall))
+let tforced = time[0,n-2] + (time[1,n-1] - time[0,n-2])*share
+let tkicked = -1
+let tkicked = vecmin(tforced*fall + (1 - fall))
+if tkicked lt ($vtcross)
+  echo "error: no fall time in the run with the kick"
+  quit 1
+end
+if tkicked gt ($vkickend)
+  echo "error: the kick of two threshold heights does not make hit fall"
+  quit 1
+end
+let kick_stop = tkicked + 1n
+let step_start = tkicked + 3n
+set vkickend = "$&kick_stop"
+set vstepat = "$&step_start"
+set vtkicked = "$&tkicked"
+set alo = "0"
+set ahi = "$vtop"
+alterparam kick_end=$vkickend
+alterparam step_at=$vstepat
 alterparam step_v=$ahi
 reset
 alter vvth dc=$vlo
@@ -133,7 +177,7 @@ tran 1n 4u 0 5n
 let n = length(time)
 let high = v(hit) gt ($vhalf)
 let rise = -1
-let rise = (1 - high[0,n-2])*high[1,n-1]*(time[1,n-1] gt ($vtfall))
+let rise = (1 - high[0,n-2])*high[1,n-1]*(time[1,n-1] gt ($vtkicked))
 if vecmin(rise) lt 0
   echo "error: no second-hit decision in the run with the full step"
   quit 1
@@ -152,7 +196,7 @@ repeat 8
   let n = length(time)
   let high = v(hit) gt ($vhalf)
   let rise = -1
-  let rise = (1 - high[0,n-2])*high[1,n-1]*(time[1,n-1] gt ($vtfall))
+  let rise = (1 - high[0,n-2])*high[1,n-1]*(time[1,n-1] gt ($vtkicked))
   if vecmin(rise) lt 0
     echo "error: no second-hit decision in the run with a step of $vmid V"
     quit 1

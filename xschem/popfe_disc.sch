@@ -38,8 +38,8 @@ T {into po while it is high. hs idles at the tail level and} 1000 416 0 0 0.2 0.
 T {meets po from above as po rises, pushing it the way it} 1000 432 0 0 0.2 0.2 {}
 T {goes. L0.5: off leakage 1 pA (0.7 nA at L0.15, ff_hot).} 1000 448 0 0 0.2 0.2 {}
 T {MXA: blanking, x held at avdd while hb is low after hit} 1800 -500 0 0 0.2 0.2 {}
-T {falls, so a re-crossing of the noisy return cannot fire,} 1800 -484 0 0 0.2 0.2 {}
-T {which the small hysteresis alone would not stop. W0.42} 1800 -468 0 0 0.2 0.2 {}
+T {falls, so noise that makes hit fall early cannot fire it} 1800 -484 0 0 0.2 0.2 {}
+T {again while the return is still near vth. W0.42} 1800 -468 0 0 0.2 0.2 {}
 T {L0.5 sources tens of uA against MNS's 0.5 uA. Nothing} 1800 -452 0 0 0.2 0.2 {}
 T {on x switches with hit, or its gate would kick x back} 1800 -436 0 0 0.2 0.2 {}
 T {up while a slow ramp has just tripped it.} 1800 -420 0 0 0.2 0.2 {}

@@ -1,5 +1,5 @@
 Re-crossing margin on a deck whose vth has no step source: no step fires a second hit, so it must fail
-.param q=1000 vthv=0.55 step_at=1 step_v=0
+.param q=1000 vthv=0.55 kick_at=1 kick_end=1.1 kick_v=0 step_at=1.2 step_v=0
 .include ../../benches/pad.spice
 xpad x 0 popfe_pad q={q} t0=500n per=10u fs=1 cdet=1f
 cx x 0 3f

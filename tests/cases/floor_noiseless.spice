@@ -1,5 +1,5 @@
 Hysteresis floor with a noiseless return (a behavioural current): .noise gives nothing at vout, so it must fail
-.param q=1000 vthv=0.55 step_at=1 step_v=0
+.param q=1000 vthv=0.55 kick_at=1 kick_end=1.1 kick_v=0 step_at=1.2 step_v=0
 .include ../../benches/pad.spice
 xpad x 0 popfe_pad q={q} t0=500n per=10u fs=1 cdet=1f
 cx x 0 3f
@@ -7,7 +7,8 @@ brx x 0 i = v(x)/75meg
 bout vout 0 v = 0.5 - v(x)
 vdvdd dvdd 0 1.8
 vvth vth_source 0 dc {vthv} ac 0
-vstep vth_step vth_source dc 0 pwl(0 0 {step_at} 0 {step_at+1n} {-step_v})
+vstep vth_step vth_source dc 0 pwl(0 0 {kick_at} 0 {kick_at+1n} {kick_v} {kick_end} {kick_v} {kick_end+1n} 0
++ {step_at} 0 {step_at+1n} {-step_v})
 rvth vth_step vth 10k
 cvth vth 0 100f
 bcmp cmp 0 v = 0.9*(1 + tanh((v(vout) - v(vth) + 4m*v(hit)/1.8)/0.1m))

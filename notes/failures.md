@@ -173,8 +173,8 @@
   hysteresis left hit stuck high once the baseline rose by about 60 e. A hysteresis that scales with
   the threshold's height does no better at the worst corner, since it must still reach 4.5 sigma there.
   Fix: MH is 1 unit at L4 (hit falls a few mV under its rising trip), and a blanking clamp (MXA)
-  holds x high for 0.15 / 0.35 us after hit falls (tt), which keeps the re-crossing margin at 6.9
-  sigma or more.
+  holds x high for 0.15 / 0.35 us after hit falls (tt). The floor bench reads 152 to 293 e for the
+  floor and a re-crossing margin of 6.7 sigma or more at every corner in both modes.
 - **hit fired about 1.4 us after pd's release (disc bench, tt, fast mode, last segment).** Cause: the
   pair's tail (about 0.3 pF with the wells and gates) charges first, and d1's large mirror gates lag
   po, so po crossed the inverter's trip for 0.2 us. The old 11 mV hysteresis then held hit high until
