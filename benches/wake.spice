@@ -19,10 +19,7 @@ cvth vth 0 100f
 xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
 
 * Steps of microseconds between edges make the trapezoidal rule ring from point to point.
-* ngspice's default gmin of 1 pS across the hold switch's junction leaks 0.6 pA into the servo's
-* 0.6 pF storage in a long pd, ten times what the kit's junction models give at ff_hot, so it is
-* lowered to 1 fS.
-.option method=gear gmin=1e-15
+.option method=gear
 
 .control
 set num_threads=1

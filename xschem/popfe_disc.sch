@@ -37,22 +37,10 @@ T {MST, MSP: steer MH into the tail while hit is low and} 1000 400 0 0 0.2 0.2 {
 T {into po while it is high. hs idles at the tail level and} 1000 416 0 0 0.2 0.2 {}
 T {meets po from above as po rises, pushing it the way it} 1000 432 0 0 0.2 0.2 {}
 T {goes. L0.5: off leakage 1 pA (0.7 nA at L0.15, ff_hot).} 1000 448 0 0 0.2 0.2 {}
-T {MXA: blanking, x held at avdd while hb is low after hit} 1800 -500 0 0 0.2 0.2 {}
-T {falls, so noise that makes hit fall early cannot fire it} 1800 -484 0 0 0.2 0.2 {}
-T {again while the return is still near vth. W0.42} 1800 -468 0 0 0.2 0.2 {}
-T {L0.5 sources tens of uA against MNS's 0.5 uA. Nothing} 1800 -452 0 0 0.2 0.2 {}
-T {on x switches with hit, or its gate would kick x back} 1800 -436 0 0 0.2 0.2 {}
-T {up while a slow ramp has just tripped it.} 1800 -420 0 0 0.2 0.2 {}
-T {MBS: hb to avdd while hit is high} 1960 240 0 0 0.2 0.2 {}
-T {CC: hit's fall takes hb down by about 1.3 V (9 fF on 11 fF);} 1960 256 0 0 0.2 0.2 {}
-T {MBP, one PMOS unit (50 / 25 nA), brings it back up to MXA's} 1960 272 0 0 0.2 0.2 {}
-T {release near 1.2 V in about 0.15 / 0.35 us at tt, while the return} 1960 288 0 0 0.2 0.2 {}
-T {falls well under vth. MBU: hb to avdd in pd, W0.42 L1} 1960 304 0 0 0.2 0.2 {}
-T {MXW: the same as MXA from hw, through the wake} 1960 -200 0 0 0.2 0.2 {}
+T {MXW: x held at avdd while hw is low, through the wake} 1960 -200 0 0 0.2 0.2 {}
 T {CX: n2 kicks x the way it is going at both edges (2.65 fF} 1560 190 0 0 0.2 0.2 {}
-T {on about 5 fF). In slow mode x crosses the NOR's threshold} 1560 206 0 0 0.2 0.2 {}
-T {in tens of ns, and without the kick hb's fall coupled through} 1560 222 0 0 0.2 0.2 {}
-T {MXA's gate bounced hit back up as it fell.} 1560 238 0 0 0.2 0.2 {}
+T {on about 5 fF), so in slow mode x crosses the NOR's threshold} 1560 206 0 0 0.2 0.2 {}
+T {in a few ns rather than tens.} 1560 222 0 0 0.2 0.2 {}
 T {MWD, MWP, CW: hw to avss in pd, then one PMOS unit into} 2460 560 0 0 0.2 0.2 {}
 T {CW (34 fF) once vbp comes down: about 0.9 / 1.8 us. After} 2460 576 0 0 0.2 0.2 {}
 T {pd the tail's 0.3 pF charges first and d1's mirror gates} 2460 592 0 0 0.2 0.2 {}
@@ -69,8 +57,8 @@ T {floats; L1 for low leakage} 1780 -114 0 0 0.2 0.2 {}
 T {kit NOR: hit low} 1800 -20 0 0 0.2 0.2 {}
 T {while pd = 1} 1800 -4 0 0 0.2 0.2 {}
 T {x3 squares the edge; x4 drives hit:} 1990 170 0 0 0.2 0.2 {}
-T {one flop clock pin, MST and CC} 1990 186 0 0 0.2 0.2 {}
-T {pdb for MPU, MPX and MBU} 1840 340 0 0 0.2 0.2 {}
+T {one flop clock pin and MST} 1990 186 0 0 0.2 0.2 {}
+T {pdb for MPU and MPX} 1840 340 0 0 0.2 0.2 {}
 N -160 -640 0 -640 {lab=avdd}
 N 0 -640 140 -640 {lab=avdd}
 N 140 -640 340 -640 {lab=avdd}
@@ -162,7 +150,6 @@ N 1500 50 1660 50 {lab=x}
 N 1660 50 1720 50 {lab=x}
 N 1720 50 1760 50 {lab=x}
 N 1760 50 1800 50 {lab=x}
-N 1760 -190 1760 -170 {lab=x}
 N 1720 50 1720 80 {lab=x}
 N 1720 140 1720 160 {lab=n2}
 N 1760 -170 1760 50 {lab=x}
@@ -182,13 +169,6 @@ N 2500 450 2600 450 {lab=hw}
 N 2600 450 2720 450 {lab=hw}
 N 2720 510 2720 540 {lab=avss}
 N 2600 510 2600 540 {lab=avss}
-N 2200 410 2200 450 {lab=hb}
-N 2100 410 2100 450 {lab=hb}
-N 2100 450 2200 450 {lab=hb}
-N 2200 450 2300 450 {lab=hb}
-N 2300 450 2420 450 {lab=hb}
-N 2420 410 2420 450 {lab=hb}
-N 2300 510 2300 540 {lab=hit}
 N 1920 300 1960 300 {lab=pdb}
 C {iopin.sym} -160 -640 0 1 {name=p_avdd lab=avdd}
 C {iopin.sym} -160 640 0 1 {name=p_avss lab=avss}
@@ -265,25 +245,6 @@ C {lab_wire.sym} 1500 -300 0 0 {name=l39 sig_type=std_logic lab=ps}
 C {lab_wire.sym} 1500 360 0 0 {name=l40 sig_type=std_logic lab=ns}
 C {lab_wire.sym} 1720 50 0 0 {name=l41 sig_type=std_logic lab=x}
 C {lab_wire.sym} 1940 70 0 0 {name=l42 sig_type=std_logic lab=n1}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 380 0 0 {name=MBP L=2 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2160 380 0 0 {name=l49 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 2200 380 0 1 {name=l50 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2200 350 0 0 {name=l51 sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 380 0 0 {name=MBS L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2060 380 0 0 {name=l52 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 2100 380 0 1 {name=l53 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2100 350 0 0 {name=l54 sig_type=std_logic lab=avdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 480 0 0 {name=CC model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2300 540 0 0 {name=l55 sig_type=std_logic lab=hit}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 380 0 0 {name=MBU L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2380 380 0 0 {name=l56 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 2420 380 0 1 {name=l57 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 2420 350 0 0 {name=l58 sig_type=std_logic lab=avdd}
-C {lab_wire.sym} 2250 450 0 0 {name=l59 sig_type=std_logic lab=hb}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -220 0 0 {name=MXA L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 -220 0 0 {name=l46 sig_type=std_logic lab=hb}
-C {lab_pin.sym} 1760 -250 0 0 {name=l43 sig_type=std_logic lab=avdd}
-C {lab_pin.sym} 1760 -220 0 1 {name=l47 sig_type=std_logic lab=avdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -220 0 0 {name=MXW L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 -220 0 0 {name=l60 sig_type=std_logic lab=hw}
 C {lab_pin.sym} 1920 -220 0 1 {name=l61 sig_type=std_logic lab=avdd}

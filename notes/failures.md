@@ -160,9 +160,12 @@
   default, 50 ps in the leakage-step bench) and the amplitudes count its charge; tests/cases/pad_long
   checks the charge of the last pulse of such a run.
 - **The servo's held storage drifted 1.3 mV/ms in pd at ff_hot.** Cause: ngspice's default gmin of
-  1 pS across the hold switch's junction, 0.6 pA, ten times the kit's own junction leakage there.
-  Fix: the wake bench sets gmin to 1 fS; the drift is then 0.13 mV/ms and a 10 ms pd still wakes in
-  26 us at 1 nA.
+  1 pS across the hold switch's junction, 0.6 pA, ten times the kit's own junction leakage there (a
+  scratch run with gmin at 1 fS drifted 0.13 mV/ms and woke in 26 us after 10 ms of pd at 1 nA). The
+  wake bench ran with gmin at 1 fS for a while, but its operating points then came out wrong in some
+  runs (vout at 0.13 V at ss_cold, slow, 1 nA, and not the same from one run to the next). Kept: the
+  default gmin; the long power-down row holds 1 ms (25 us at worst at ff_hot), where 2 ms already
+  reads 137 to 173 us at 1 nA, most of it gmin.
 - **The leakage step under the whole train never came back within 100 e of the idle level.** Cause:
   under a hit every 2 us the servo takes the train's mean current for leakage and the baseline settles
   about 810 e below idle (the row's reference), so the band is never reached. Kept: the row runs with a
