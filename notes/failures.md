@@ -239,3 +239,9 @@
 - **The floor bench's margin search read the same answer at every step.** Cause: `gt $vtfall` in an
   included file, where a $ after a blank starts a comment, so the decision vector was never made and
   kept an older value. Fix: `gt ($vtfall)`, and every decision vector is set to -1 first and checked.
+- **The peaking time read 43 ns at tt on the schematic and 64 ns at ss_hot on the extracted core.**
+  Cause: the blanking capacitor CC, driven by hit, kicked vout by about 1.8 mV at hit's rising edge,
+  after vout's true peak, and the peak bench took that kick for the maximum (28 ns with the
+  discriminator kept from firing). Fix: the blanking after hit falls (MXA with CC, MBS, MBP, MBU) is
+  gone; it had moved the re-crossing margin by 0.1 sigma. Peaking is 30 to 36 ns again, the margin
+  6.6 sigma at worst, and the blanking through the wake stays.
