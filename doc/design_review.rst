@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed by reading it (findings R1 to R10 and the second review's cases S1 to S3), the
-first circuit was diagnosed in scratch runs (D1 to D5), and the amended plan was read again (D6 to D10).
+first circuit was diagnosed in scratch runs (D1 to D5), the amended plan was read again (D6 to D10),
+and the channel on the schematic was run against cases of its own (C1 to C6) and read once more (C7
+to C10).
 The table gives each failing case, its severity, the fix, the run that covers it and its state. Runs
 named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files),
 from the make check run on a clean clone unless the row says otherwise; an open row stands in
@@ -98,8 +100,9 @@ signoff/pending with its figure.
      - High
      - Falling-side hysteresis in popfe_disc, kept below the lowest 1000 e threshold height; a
        train run with seeded series noise at the pad, sized to the .noise estimate.
-     - disc (hysteresis 10.8 to 12.4 mV at every corner); train_noisy (tt, both modes): 0 errors
-       with 2.19 / 2.14 mV rms at vout against .noise's 2.26 / 2.21 mV.
+     - floor (re-crossing margin 6.6 to 10.4 sigma of vout's noise, row disc_hyst, every corner);
+       train_noisy (every corner, both modes): 0 errors, with vout's rms noise sized from .noise
+       (1.84 to 2.79 mV).
      - Met
    * - S2
      - No bench asserts the strobe, so a dead or reversed injector meets every row.
@@ -186,3 +189,84 @@ signoff/pending with its figure.
      - threshold (30 samples, tt, both modes): servo device current 0.33 to 0.63 nA in every
        sample, row servo_range_samples.
      - Met
+   * - C1
+     - avdd and dvdd stepped down 50 mV in 10 ns: the baseline rises 590 e for milliseconds and 8 of
+       10 hits are missed, because the servo's storage was referenced to avss.
+     - High
+     - Storage a 17 x 17 um MIM to avdd (0.6 pF) with a two-unit sense tail; the hold follower's
+       pair cut to W0.5 L1 so that vs follows avdd to within 2%. The step bench also found vinj's
+       decoupling on avdd injecting about 900 e through Cinj: it is now a 10 x 10 um MIM to avss.
+     - step (50 mV steps midway between hits of the train and back, every corner, both modes, 0 and
+       1 nA): rows supply_step (0 errors) and supply_step_return (87.4 e at worst, ss_hot slow 1 nA).
+     - Met on the schematic
+   * - C2
+     - The falling trip (vth less 10.8 to 12.4 mV) sits 1.5 mV above the baseline at ss in slow
+       mode, so any baseline rise of about 60 e leaves hit stuck high.
+     - High
+     - Hysteresis cut to one unit (5.2 to 10.5 mV), blanking of the starved inverter for 0.9 to
+       1.8 us after pd falls. The disc_hyst row now holds the re-crossing margin after hit falls in
+       noise sigmas, with the limit set at the least reading of the former design (5.4 sigma). A
+       blanking after each fall was tried and removed, because its capacitor kicked vout at hit's
+       rising edge.
+     - floor (every corner, both modes): disc_floor 109 to 289 e against 400 e; disc_hyst 6.6 to
+       10.4 sigma. train_noisy now runs at every corner in both modes: 0 errors.
+     - Met on the schematic
+   * - C3
+     - A 0 to 1 nA leakage step is absorbed over milliseconds, and hits are lost meanwhile.
+     - Medium
+     - The servo's crossover at 1 nA raised from about 200 Hz to about 1 kHz (storage 1.6 to 0.6 pF,
+       sense tail doubled); faster is barred by C7.
+     - leakstep (1 nA in at 20 us and out at 1.62 ms, a 4000 e hit every 100 us, every corner, both
+       modes): row leak_step_recover at most 1500 us; 406 to 601 us after the step up, 810 to 1161
+       us after the step down, 2 to 4 hits lost. `make leakstep-train` runs it under the whole train
+       (notes/leakstep-train.md).
+     - Met on the schematic (the recovery is bounded, not well under a millisecond)
+   * - C4
+     - Power-up from 0 V takes 14 to 68 ms with no row; with ngspice's gmin lowered it did not settle
+       in 2 s, because the vcm filter's pseudo-resistor starts from 0 V.
+     - Medium
+     - pd shorts the vcm filter through a PMOS switch whose well sits on the filter and whose gate
+       idles at vcm; the power-up bench holds pd for 20 us as the supply comes up.
+     - wake (every corner, both modes, 0 and 1 nA): row powerup_time at most 20 ms; 2.6 to 7.8 ms.
+     - Met on the schematic
+   * - C5
+     - Hit length grows with charge (0.85 to 0.95 us at 4000 e, 11 us at 50 000 e): the dead time.
+     - Low
+     - None: a property of the constant-current return, to be stated in the datasheet.
+     - Not run yet: the model and the datasheet are not built (signoff/pending).
+     - Open
+   * - C6
+     - Leakage flowing into the input is absorbed only to about 0.45 nA.
+     - Low
+     - None: outside the specified leakage, to be stated in the datasheet.
+     - Not run yet: the datasheet is not built (signoff/pending).
+     - Open
+   * - C7
+     - A faster servo takes the train's mean current (0.32 nA) for leakage and pulls the baseline
+       low.
+     - Medium
+     - The servo's speed-up stops with its time constant above 150 us at 1 nA.
+     - train (every corner): return_fast 71.2 e, return_slow 72.8 e at worst (ff_cold, 1 nA). Under
+       the whole train the baseline settles about 810 e low (notes/leakstep-train.md).
+     - Met on the schematic
+   * - C8
+     - The held storage drifts in a long pd, and the counter cannot see a wake.
+     - Medium
+     - Storage held by a follower in pd; wake rows at 0.5 ms and, at ff_hot, 1 ms of pd.
+     - wake: wake_time 12 to 29 us (0.5 ms pd); wake_long_time 14 to 25 us (1 ms pd, ff_hot). A
+       2 ms pd reads 114 to 173 us at 1 nA, mostly ngspice's gmin on the hold switch (a scratch run
+       with gmin at 1 fS woke in 26 us after 10 ms). The counter's hold-off waits for popfe_occ.
+     - Met on the schematic; counter open
+   * - C9
+     - The vout cage adds the input wire to Cf, and enc_slow has about 2 fF to spare.
+     - Medium
+     - Input net short and on the bottom of its channel between empty tracks, off the PMOS well.
+     - Extraction of the drawn core (signoff/popfe_core.toml): see the README for the extracted
+       figures and the state of the layout.
+     - See README
+   * - C10
+     - The model row cannot catch a circuit fault.
+     - Medium
+     - A project row on a model figure, with the model.
+     - Not run yet: the model is not built (signoff/pending).
+     - Open
