@@ -1,0 +1,612 @@
+# Run from the output folder: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc popfe_core.tcl
+# Devices come from the kit's generators; every connection is a straight met1 stub from a device
+# terminal to its net's met2 track in the channel above or below the row, and nets that leave a
+# channel climb a met3 riser on the left. Coordinates are in um.
+
+# GRID AND PAINT
+proc grid {v} { return [expr {round($v / 0.005) * 0.005}] }
+proc um {v} { return [format %.3fum [grid $v]] }
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc square {layer x y half} { rect $layer [expr {$x-$half}] [expr {$y-$half}] [expr {$x+$half}] [expr {$y+$half}] }
+proc via1 {x y} { square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13 }
+proc via2 {x y} { square m2 $x $y 0.21; square m3 $x $y 0.21; square via2 $x $y 0.16 }
+proc via3 {x y} { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
+
+# DEVICE GENERATION
+# gen returns a record of the generated cell in its own coordinates: S/D columns and gate pads
+# (from the li-to-met1 contacts), the guard ring's outer box and its left contact strip.
+proc parse_mag {def} {
+    set f [open $def.mag]
+    set sect ""
+    set rec [dict create viali {} tap {} well {} capm {} capc {} plate {} via3 {}]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> sect]} { continue }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} { continue }
+        set r [list [expr {$a*0.005}] [expr {$b*0.005}] [expr {$c*0.005}] [expr {$d*0.005}]]
+        switch $sect {
+            viali { dict lappend rec viali $r }
+            psubdiff - nsubdiff { dict lappend rec tap $r }
+            nwell { dict lappend rec well $r }
+            mimcap { dict lappend rec capm $r }
+            mimcapcontact { dict lappend rec capc $r }
+            metal3 { dict lappend rec plate $r }
+            via3 { dict lappend rec via3 $r }
+        }
+    }
+    close $f
+    return $rec
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1,$a)}]; set y1 [expr {min($y1,$b)}]
+        set x2 [expr {max($x2,$c)}]; set y2 [expr {max($y2,$d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+set generated 0
+proc gen {type args} {
+    global generated
+    incr generated
+    set name g$generated
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$args
+    set def [instance list celldef $name]
+    delete
+    writeall force $def
+    set rec [parse_mag $def]
+    dict set rec def $def
+    return $rec
+}
+
+# A MOS array: one generated device of nf fingers whose columns and gates take the nets listed, so
+# that pairs, dummies and mirrors share one diffusion. side up puts the gate pads on top.
+proc mos {type w l side cols gates {ringnet ""}} {
+    set nf [llength $gates]
+    if {[llength $cols] != $nf + 1} { error "mos $type: [llength $cols] columns for $nf fingers" }
+    set topc [expr {$side eq "up"}]
+    set extra {}
+    if {$ringnet ne ""} { set extra {viagl 100} }
+    set rec [gen $type w $w l $l nf $nf topc $topc botc [expr {!$topc}] {*}$extra]
+    set ring [bounds [dict get $rec tap]]
+    lassign $ring rx1 ry1 rx2 ry2
+    set sd {}; set pads {}; set ringc {}
+    foreach r [dict get $rec viali] {
+        lassign $r a b c d
+        if {$a < $rx1 + 0.2} { lappend ringc $r; continue }
+        if {$d - $b > 0.2} { lappend sd $r } else { lappend pads $r }
+    }
+    set sd [lsort -real -index 0 $sd]
+    set pads [lsort -real -index 0 $pads]
+    if {[llength $sd] != $nf + 1 || [llength $pads] != $nf} {
+        error "mos $type w $w l $l nf $nf: [llength $sd] columns and [llength $pads] gate pads found"
+    }
+    set sdtop [lindex [bounds $sd] 3]
+    foreach p $pads {
+        set above [expr {[lindex $p 1] > $sdtop}]
+        if {$above != $topc} { error "mos $type l $l: gate pad on the wrong side" }
+    }
+    dict set rec cols $cols
+    dict set rec gates $gates
+    dict set rec sd $sd
+    dict set rec pads $pads
+    dict set rec ring $ring
+    dict set rec ringc $ringc
+    dict set rec ringnet $ringnet
+    dict set rec side $side
+    dict set rec kind mos
+    return $rec
+}
+
+
+# A MIM whose top plate (capm, up through via3 to met4) is the first terminal.
+proc mim {w l top bottom} {
+    set rec [gen sky130_fd_pr__cap_mim_m3_1 w $w l $l wmin 1.0 lmin 1.0]
+    dict set rec kind mim
+    dict set rec nets [list $top $bottom]
+    return $rec
+}
+
+# ROWS
+# Rows fill from x = 0 to the right with their guard rings bottom-aligned, and are joined in li
+# along the bottom ring; an iso array keeps its own well and ring. A row is P (outside the deep
+# n-well) or N (inside it).
+set rows {}
+set spacing 0.7
+proc row {kind args} {
+    global rows
+    lappend rows [dict create kind $kind items $args]
+}
+proc gap {w} { return [dict create kind gap width $w] }
+proc iso {rec} { dict set rec iso 1; return $rec }
+
+# CHANNEL ROUTING
+set pitch 0.52
+set margin 0.55
+set terminals {}
+set mims [dict create]
+set channel_min {}
+set channel_order {}
+set channel_cage {}
+set ports {}
+
+proc place_rows {} {
+    global rows spacing
+    set placed {}
+    foreach r $rows {
+        set x 0.0
+        set items {}
+        foreach it [dict get $r items] {
+            if {[dict get $it kind] eq "gap"} { set x [expr {$x + [dict get $it width]}]; continue }
+            lassign [dict get $it ring] rx1 ry1 rx2 ry2
+            dict set it ox [grid [expr {$x - $rx1}]]
+            lappend items $it
+            set x [expr {$x + $rx2 - $rx1 + $spacing}]
+        }
+        set h 0
+        foreach it $items {
+            lassign [dict get $it ring] rx1 ry1 rx2 ry2
+            set h [expr {max($h, $ry2 - $ry1)}]
+        }
+        dict set r items $items
+        dict set r height $h
+        dict set r width [expr {$x - $spacing}]
+        lappend placed $r
+    }
+    set rows $placed
+}
+
+# Terminals of every array in row r: S/D columns and the ring contact go to the channel on the
+# side away from the gates, gate pads to the channel on the gate side. Ordinates are relative to
+# the row's bottom.
+proc row_terminals {ri} {
+    global rows
+    set out {}
+    foreach it [dict get [lindex $rows $ri] items] {
+        set ox [dict get $it ox]
+        lassign [dict get $it ring] rx1 ry1 rx2 ry2
+        set oy [expr {-$ry1}]
+        set up [expr {[dict get $it side] eq "up"}]
+        set sdch [expr {$up ? $ri + 1 : $ri}]
+        set gch [expr {$up ? $ri : $ri + 1}]
+        foreach r [dict get $it sd] net [dict get $it cols] {
+            lassign $r a b c d
+            set x [expr {$ox + ($a + $c) / 2.0}]
+            if {$up} { lappend out [list $net $sdch $x [expr {$oy + $b + 0.05}] down 0.23] } \
+            else { lappend out [list $net $sdch $x [expr {$oy + $d - 0.05}] up 0.23] }
+        }
+        foreach r [dict get $it pads] net [dict get $it gates] {
+            lassign $r a b c d
+            set x [expr {$ox + ($a + $c) / 2.0}]
+            if {$up} { lappend out [list $net $gch $x [expr {$oy + $d - 0.05}] up 0.23] } \
+            else { lappend out [list $net $gch $x [expr {$oy + $b + 0.05}] down 0.23] }
+        }
+        if {[dict get $it ringnet] ne ""} {
+            lassign [bounds [dict get $it ringc]] a b c d
+            set x [expr {$ox + ($a + $c) / 2.0}]
+            if {$up} { lappend out [list [dict get $it ringnet] $sdch $x [expr {$oy + $b + 0.05}] down 0.23] } \
+            else { lappend out [list [dict get $it ringnet] $sdch $x [expr {$oy + $d - 0.05}] up 0.23] }
+        }
+    }
+    return $out
+}
+
+# Overlap of two rectangles grown by a spacing: true where they come too close.
+proc near {r1 r2 s} {
+    lassign $r1 a1 b1 c1 d1
+    lassign $r2 a2 b2 c2 d2
+    return [expr {$a1 < $c2 + $s && $a2 < $c1 + $s && $b1 < $d2 + $s && $b2 < $d1 + $s}]
+}
+
+proc build {} {
+    global rows terminals mims channel_min channel_order channel_cage ports pitch margin riser
+    set nrows [llength $rows]
+
+    # TERMINALS BY CHANNEL
+    set terms {}
+    for {set ri 0} {$ri < $nrows} {incr ri} {
+        foreach t [row_terminals $ri] { lappend terms [concat $t $ri] }
+    }
+    foreach m [dict values $mims] {
+        foreach access [list [dict get $m top_at] [dict get $m bottom_at]] net [dict get $m nets] {
+            lassign $access ch x
+            lappend terms [list $net $ch $x 0 via 0 -1]
+        }
+    }
+    set chnets [dict create]
+    foreach t $terms {
+        if {[info exists ::env(POPFE_DEBUG)]} { puts "TERM $t" }
+        lassign $t net ch x y dir
+        dict lappend chnets $ch $net
+    }
+    set channels [dict create]
+    set netch [dict create]
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set nets {}
+        if {[dict exists $chnets $c]} { set nets [lsort -unique [dict get $chnets $c]] }
+        dict set channels $c $nets
+        foreach n $nets { dict lappend netch $n $c }
+    }
+
+    # RISERS
+    set riser [dict create]
+    set k 0
+    foreach n [lsort [dict keys $netch]] {
+        if {[llength [dict get $netch $n]] > 1} {
+            dict set riser $n [expr {-2.5 - 0.9 * $k}]
+            incr k
+        }
+    }
+    foreach n $ports {
+        if {![dict exists $netch $n]} { error "port $n has no terminal" }
+    }
+
+    # TRACK ORDER: nets fed only from above on top, from both sides in the middle, from below last
+    set order [dict create]
+    dict for {c nets} $channels {
+        set groups [dict create a {} b {} c {}]
+        foreach n $nets {
+            set down 0; set up 0
+            foreach t $terms {
+                lassign $t net ch x y dir
+                if {$net ne $n || $ch != $c} { continue }
+                if {$dir eq "down"} { set down 1 }
+                if {$dir eq "up"} { set up 1 }
+            }
+            if {$down && !$up} { dict lappend groups a $n } \
+            elseif {$up && !$down} { dict lappend groups c $n } \
+            else { dict lappend groups b $n }
+        }
+        # A net fed from above must lie above any net fed from below at nearly the same abscissa.
+        set pending {}
+        if {[dict exists $channel_order $c]} {
+            foreach n [dict get $channel_order $c] { if {$n in [dict get $groups b]} { lappend pending $n } }
+        }
+        foreach n [dict get $groups b] { if {$n ni $pending} { lappend pending $n } }
+        set below [dict create]
+        foreach t1 $terms {
+            lassign $t1 n1 c1 x1 y1 d1
+            if {$c1 != $c || $d1 ne "down" || $n1 ni $pending} { continue }
+            foreach t2 $terms {
+                lassign $t2 n2 c2 x2 y2 d2
+                if {$c2 != $c || $d2 ne "up" || $n2 eq $n1 || $n2 ni $pending} { continue }
+                if {abs($x1 - $x2) < 0.45} { dict lappend below $n2 $n1 }
+            }
+        }
+        set middle {}
+        while {[llength $pending]} {
+            set pick ""
+            foreach n $pending {
+                set ready 1
+                if {[dict exists $below $n]} {
+                    foreach a [dict get $below $n] { if {$a in $pending} { set ready 0 } }
+                }
+                if {$ready} { set pick $n; break }
+            }
+            if {$pick eq ""} { error "channel $c: no track order for $pending: [dict get $below]" }
+            lappend middle $pick
+            set pending [lsearch -all -inline -exact -not $pending $pick]
+        }
+        set nets [concat [dict get $groups a] $middle [dict get $groups c]]
+        if {[dict exists $channel_cage $c]} {
+            lassign [dict get $channel_cage $c] inner outer
+            set i [lsearch -exact $nets $inner]
+            set nets [lreplace $nets $i $i $outer:a $inner $outer:b]
+        }
+        dict set order $c $nets
+    }
+
+    # VERTICAL PLACEMENT
+    set y 0.0
+    set chtop [dict create]
+    set rowbot [dict create]
+    for {set c 0} {$c <= $nrows} {incr c} {
+        set n [llength [dict get $order $c]]
+        set h [expr {2 * $margin + max(0, $n - 1) * $pitch}]
+        if {[dict exists $channel_min $c]} { set h [expr {max($h, [dict get $channel_min $c])}] }
+        dict set chtop $c $y
+        set y [expr {$y - $h}]
+        if {$c < $nrows} {
+            set y [expr {$y - [dict get [lindex $rows $c] height]}]
+            dict set rowbot $c $y
+        }
+    }
+    set tracky [dict create]
+    dict for {c nets} $order {
+        set i 0
+        foreach n $nets {
+            dict set tracky $c,$n [grid [expr {[dict get $chtop $c] - $margin - $i * $pitch}]]
+            incr i
+        }
+    }
+
+    # INSTANCES AND RING BRIDGES
+    for {set ri 0} {$ri < $nrows} {incr ri} {
+        set r [lindex $rows $ri]
+        set yb [dict get $rowbot $ri]
+        set left 1e9; set right -1e9
+        foreach it [dict get $r items] {
+            lassign [dict get $it ring] rx1 ry1 rx2 ry2
+            set ox [dict get $it ox]
+            set oy [grid [expr {$yb - $ry1}]]
+            box 0 0 0 0
+            getcell [dict get $it def] child 0 0 parent [um $ox] [um $oy]
+            if {![dict exists $it iso]} {
+                set left [expr {min($left, $ox + $rx1)}]
+                set right [expr {max($right, $ox + $rx2)}]
+            }
+        }
+        rect li $left $yb $right [expr {$yb + 0.17}]
+    }
+
+    # STUBS AND TRACKS
+    set stubs {}
+    set extent [dict create]
+    foreach t $terms {
+        lassign $t net ch x yrel dir w ri
+        set ty [dict get $tracky $ch,$net]
+        dict lappend extent $ch,$net $x
+        if {$dir eq "via"} { continue }
+        set y [expr {[dict get $rowbot $ri] + $yrel}]
+        set half [expr {$w / 2.0}]
+        if {$dir eq "down"} { set s [list [expr {$x-$half}] [expr {$ty-0.16}] [expr {$x+$half}] $y] } \
+        else { set s [list [expr {$x-$half}] $y [expr {$x+$half}] [expr {$ty+0.16}]] }
+        lappend stubs [list $net $s $x $ty]
+    }
+    set clashes {}
+    for {set i 0} {$i < [llength $stubs]} {incr i} {
+        lassign [lindex $stubs $i] n1 s1 x1 y1
+        set p1 [list [expr {$x1-0.16}] [expr {$y1-0.16}] [expr {$x1+0.16}] [expr {$y1+0.16}]]
+        for {set j [expr {$i + 1}]} {$j < [llength $stubs]} {incr j} {
+            lassign [lindex $stubs $j] n2 s2 x2 y2
+            if {$n1 eq $n2} { continue }
+            set p2 [list [expr {$x2-0.16}] [expr {$y2-0.16}] [expr {$x2+0.16}] [expr {$y2+0.16}]]
+            if {[near $s1 $s2 0.14] || [near $s1 $p2 0.14] || [near $p1 $s2 0.14]} {
+                lappend clashes "$n1 at [format %.2f $x1] and $n2 at [format %.2f $x2] (track [format %.2f $y1] / [format %.2f $y2])"
+            }
+        }
+    }
+    if {[llength $clashes]} { error "stub clashes:\n[join $clashes \n]" }
+    foreach s $stubs {
+        lassign $s net r x ty
+        rect m1 {*}$r
+        via1 $x $ty
+    }
+    dict for {key xs} $extent {
+        lassign [split $key ,] ch net
+        set ty [dict get $tracky $key]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[dict exists $riser $net]} {
+            set rx [dict get $riser $net]
+            set x1 [expr {min($x1, $rx)}]
+            via2 $rx $ty
+        }
+        rect m2 [expr {$x1 - 0.1}] [expr {$ty - 0.1}] [expr {$x2 + 0.1}] [expr {$ty + 0.1}]
+        if {$net in $ports && ![dict exists $riser $net]} {
+            box [um [expr {$x1 - 0.1}]] [um [expr {$ty - 0.1}]] [um [expr {$x1 + 0.1}]] [um [expr {$ty + 0.1}]]
+            label $net c metal2
+        }
+    }
+    dict for {net rx} $riser {
+        set ys {}
+        foreach c [dict get $netch $net] { lappend ys [dict get $tracky $c,$net] }
+        set top [tcl::mathfunc::max {*}$ys]
+        set bot [tcl::mathfunc::min {*}$ys]
+        if {$net in $ports} { set top [expr {$top + 1.0}] }
+        rect m3 [expr {$rx - 0.15}] [expr {$bot - 0.19}] [expr {$rx + 0.15}] [expr {$top + 0.19}]
+        if {$net in $ports} {
+            box [um [expr {$rx - 0.15}]] [um [expr {$top - 0.3}]] [um [expr {$rx + 0.15}]] [um [expr {$top}]]
+            label $net c metal3
+        }
+    }
+    return [dict create rowbot $rowbot chtop $chtop tracky $tracky riser $riser extent $extent]
+}
+
+# WELLS
+# Every NMOS row sits in one deep n-well with an nwell ring on avdd; the PMOS rows' nwell is joined
+# to that ring, and an iso array (a PMOS whose body is its source) keeps its own well apart.
+proc wells {geo} {
+    global rows
+    set rowbot [dict get $geo rowbot]
+    set nbox {}; set pbox {}; set isoboxes {}
+    for {set ri 0} {$ri < [llength $rows]} {incr ri} {
+        set r [lindex $rows $ri]
+        set yb [dict get $rowbot $ri]
+        foreach it [dict get $r items] {
+            lassign [dict get $it ring] rx1 ry1 rx2 ry2
+            set ox [dict get $it ox]
+            set b [list [expr {$ox + $rx1}] $yb [expr {$ox + $rx2}] [expr {$yb + $ry2 - $ry1}]]
+            if {[dict exists $it iso]} { lappend isoboxes $b; continue }
+            if {[dict get $r kind] eq "N"} { lappend nbox $b } else { lappend pbox $b }
+        }
+    }
+    lassign [bounds $nbox] x1 y1 x2 y2
+    set dn [list [expr {$x1 - 1.5}] [expr {$y1 - 1.5}] [expr {$x2 + 1.5}] [expr {$y2 + 1.5}]]
+    lassign $dn d1 e1 d2 e2
+    rect dnwell {*}$dn
+    rect nwell [expr {$d1 - 0.4}] [expr {$e1 - 0.4}] [expr {$d2 + 0.4}] [expr {$e1 + 1.1}]
+    rect nwell [expr {$d1 - 0.4}] [expr {$e2 - 1.1}] [expr {$d2 + 0.4}] [expr {$e2 + 0.4}]
+    rect nwell [expr {$d1 - 0.4}] [expr {$e1 - 0.4}] [expr {$d1 + 1.1}] [expr {$e2 + 0.4}]
+    rect nwell [expr {$d2 - 1.1}] [expr {$e1 - 0.4}] [expr {$d2 + 0.4}] [expr {$e2 + 0.4}]
+    if {[llength $pbox]} {
+        lassign [bounds $pbox] p1 q1 p2 q2
+        rect nwell [expr {$p1 - 0.18}] [expr {min($q1 - 0.18, $e2 - 0.5)}] [expr {$p2 + 0.18}] [expr {$q2 + 0.18}]
+    }
+    foreach b $isoboxes {
+        lassign $b a b c d
+        if {[near [list [expr {$a - 0.18}] [expr {$b - 0.18}] [expr {$c + 0.18}] [expr {$d + 0.18}]] $dn 4.5]} {
+            error "iso well at [format %.2f $a] within 4.5 um of the deep n-well"
+        }
+    }
+    return $dn
+}
+
+# Substrate tap for vsub, outside the ring
+proc substrate_tap {x y} {
+    rect psubdiff [expr {$x - 0.215}] [expr {$y - 1.0}] [expr {$x + 0.215}] [expr {$y + 1.0}]
+    rect psc [expr {$x - 0.085}] [expr {$y - 0.87}] [expr {$x + 0.085}] [expr {$y + 0.87}]
+    rect li [expr {$x - 0.085}] [expr {$y - 0.95}] [expr {$x + 0.085}] [expr {$y + 0.95}]
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.8}] [expr {$x + 0.085}] [expr {$y + 0.8}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.86}] [expr {$x + 0.145}] [expr {$y + 0.86}]
+}
+
+# MIMS
+# A MIM sits over the rows with its capm centred where put_mim says. Its top plate (met4) runs to
+# top_at, a via3 and via2 stack on the top net's track; its met3 bottom plate runs to bottom_at and
+# drops there by via2. Both runs go vertically from the access point, then across to the plate.
+proc place_mim {name rec top_at bottom_at} {
+    global mims
+    dict set rec top_at $top_at
+    dict set rec bottom_at $bottom_at
+    dict set mims $name $rec
+}
+
+proc put_mim {geo name cx cy} {
+    global mims
+    set m [dict get $mims $name]
+    set tracky [dict get $geo tracky]
+    lassign [bounds [dict get $m capm]] a b c d
+    set x [grid [expr {$cx - ($a + $c) / 2.0}]]
+    set y [grid [expr {$cy - ($b + $d) / 2.0}]]
+    box 0 0 0 0
+    getcell [dict get $m def] child 0 0 parent [um $x] [um $y]
+    lassign [dict get $m nets] top bottom
+
+    lassign [bounds [dict get $m capc]] a b c d
+    set px [expr {$x + ($a + $c) / 2.0}]
+    set py [expr {$y + ($b + $d) / 2.0}]
+    lassign [dict get $m top_at] ch ax
+    set ay [dict get $tracky $ch,$top]
+    rect m4 [expr {$ax - 0.3}] [expr {min($ay, $py) - 0.21}] [expr {$ax + 0.3}] [expr {max($ay, $py) + 0.3}]
+    rect m4 [expr {min($ax, $px) - 0.3}] [expr {$py - 0.3}] [expr {max($ax, $px) + 0.3}] [expr {$py + 0.3}]
+    via3 $ax $ay
+    via2 $ax $ay
+    rect m3 [expr {$ax - 0.21}] [expr {$ay - 0.31}] [expr {$ax + 0.21}] [expr {$ay + 0.31}]
+
+    lassign [bounds [dict get $m plate]] a b c d
+    set px [expr {$x + ($a + $c) / 2.0}]
+    set py [expr {$y + ($b + $d) / 2.0}]
+    lassign [dict get $m bottom_at] ch bx
+    set by [dict get $tracky $ch,$bottom]
+    rect m3 [expr {$bx - 0.3}] [expr {min($by, $py) - 0.21}] [expr {$bx + 0.3}] [expr {max($by, $py) + 0.3}]
+    rect m3 [expr {min($bx, $px) - 0.3}] [expr {$py - 0.3}] [expr {max($bx, $px) + 0.3}] [expr {$py + 0.3}]
+    via2 $bx $by
+    return [list [expr {$x + [lindex [bounds [dict get $m capm]] 0]}] [expr {$y + [lindex [bounds [dict get $m capm]] 1]}] \
+        [expr {$x + [lindex [bounds [dict get $m capm]] 2]}] [expr {$y + [lindex [bounds [dict get $m capm]] 3]}]]
+}
+
+# CORE
+drc off
+load popfe_core
+set nfet sky130_fd_pr__nfet_01v8
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set ports {in vout strobe vcm vref vinj vbn vbc vbf vbk avdd avss}
+
+# PMOS beside the deep n-well: Krummenacher load mirror split around its fixed load, preamp mirror
+# with dummies, injector inverter and vinj decoupling, vcm pseudo-resistors in wells of their own
+row P \
+    [mos $pfet 1 4 up {kp_n2 avdd kp_n2 avdd kp_n2 avdd in avdd} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2} avdd] \
+    [mos $pfet 1 4 up {avdd kp_n2 avdd kp_n2 avdd kp_n2} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2}] \
+    [mos $plvt 2 1 up {pa_n6 pa_n6 avdd pa_n7 avdd pa_n6 pa_n6} {pa_n6 pa_n6 pa_n6 pa_n6 pa_n6 pa_n6}] \
+    [mos $pfet 0.42 0.15 up {avdd ij_n1} {strobe}] \
+    [mos $pfet 5 5 up {avdd avdd} {vinj}] \
+    [gap 6] \
+    [iso [mos $pfet 0.42 2 up {pa_n1 vcm} {vcm} vcm]] \
+    [gap 1.0] \
+    [iso [mos $pfet 0.42 2 up {pa_n1 pa_n2} {pa_n2} pa_n2]]
+
+# Input pair and Krummenacher pair, each common-centroid between dummies, under the load's input
+# column; cascodes, follower, injector switches, Krummenacher tail and replica
+row N \
+    [gap 21] \
+    [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4} avss] \
+    [mos $nlvt 1 1 down {avdd avdd kp_n1 in kp_n1 avdd avdd} {avdd vout vref vref vout avdd}] \
+    [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
+    [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
+    [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}] \
+    [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe}] \
+    [mos $nfet 0.42 0.15 up {ij_n2 vinj} {ij_n1}] \
+    [mos $nfet 0.42 0.15 up {avss ij_n2} {strobe}] \
+    [mos $nfet 1 4 up {kp_n1 avss kp_n2} {vbk vbk}]
+
+# Preamp tail and follower sink, unit fingers as in the bias bank's mirrors
+proc unit_fingers {n a b} {
+    set cols {}
+    for {set i 0} {$i <= $n} {incr i} { lappend cols [expr {$i % 2 ? $b : $a}] }
+    return $cols
+}
+row N [mos $nfet 1 2 up [unit_fingers 18 avss pa_n3] [lrepeat 18 vbn] avss]
+row N [mos $nfet 1 2 up [unit_fingers 17 avss pa_n3] [lrepeat 17 vbn] avss]
+row N [mos $nfet 1 2 up [unit_fingers 20 avss vout] [lrepeat 20 vbf] avss]
+
+# INPUT NODE
+# The input net's track in channel 1 runs between two vout tracks under a vout met3 strip that joins
+# Cf's bottom plate. It ends at the via stack that climbs to Cf's and Cinj's top plates, placed just
+# right of the last input terminal.
+place_rows
+set inx {}
+foreach ri {0 1} {
+    foreach t [row_terminals $ri] { if {[lindex $t 0] eq "in"} { lappend inx [lindex $t 2] } }
+}
+set in_left [tcl::mathfunc::min {*}$inx]
+set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
+dict set channel_cage 1 {in vout}
+place_mim cf [mim 1.3 1.3 in vout] [list 1 $stack] [list 2 [expr {$stack + 2.35}]]
+place_mim cinj [mim 1 1 in ij_n2] [list 1 $stack] [list 0 $stack]
+
+# PREAMP CAPACITORS
+# vcm filter and dominant-pole MIMs over the tail and follower-sink rows, plates on avss
+place_mim cvcm [mim 5 5 pa_n2 avss] [list 1 [expr {$stack + 6.0}]] [list 5 [expr {$stack + 6.0}]]
+place_mim cpole [mim 4.5 4.5 pa_n7 avss] [list 2 [expr {$stack + 14.5}]] [list 5 [expr {$stack + 14.5}]]
+
+set geo [build]
+if {[info exists ::env(POPFE_DEBUG)]} {
+    puts "ROWBOT [dict get $geo rowbot]"
+    puts "CHTOP [dict get $geo chtop]"
+    dict for {k v} [dict get $geo tracky] { puts "TRACK $k $v" }
+}
+set dn [wells $geo]
+set tracky [dict get $geo tracky]
+set rowbot [dict get $geo rowbot]
+set yin [dict get $tracky 1,in]
+
+# Cage: vout tracks beside the input track, the met3 strip over all three, and a met3 bar under the
+# via stack to Cf's plate.
+set left [expr {$in_left - 0.4}]
+set right [expr {$stack - 0.6}]
+foreach side {a b} {
+    set ys [dict get $tracky 1,vout:$side]
+    rect m2 $left [expr {$ys - 0.1}] $right [expr {$ys + 0.1}]
+    via2 [expr {$left + 0.21}] $ys
+    via2 [expr {$right - 0.21}] $ys
+}
+rect m3 $left [expr {$yin - 0.82}] $right [expr {$yin + 0.82}]
+set cf [put_mim $geo cf [expr {$stack + 2.35}] $yin]
+rect m3 [expr {$right - 0.6}] [expr {$yin - 1.3}] [expr {$stack + 2.65}] [expr {$yin - 0.65}]
+put_mim $geo cinj $stack [expr {$yin + 2.75}]
+
+# Substrate tap for vsub below the ring
+lassign $dn d1 e1 d2 e2
+substrate_tap [expr {$d1 + 2.0}] [expr {$e1 - 2.0}]
+box [um [expr {$d1 + 1.9}]] [um [expr {$e1 - 2.5}]] [um [expr {$d1 + 2.1}]] [um [expr {$e1 - 2.3}]]
+label vsub c metal1
+
+set tail [expr {([dict get $rowbot 2] + [dict get $rowbot 4]) / 2.0 + 1.0}]
+put_mim $geo cvcm [expr {$stack + 6.0}] $tail
+put_mim $geo cpole [expr {$stack + 14.5}] $tail
+
+# SAVE
+select top cell
+puts "BBOX [box values]"
+writeall force
+gds write popfe_core.gds
+quit -noprompt
