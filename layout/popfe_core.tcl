@@ -355,6 +355,10 @@ proc build {} {
         if {$dir eq "via"} { continue }
         set y [expr {[dict get $rowbot $ri] + $yrel}]
         set half [expr {$w / 2.0}]
+        foreach s $stubs {
+            lassign $s sn sr sx sy
+            if {$sn eq $net && $sy == $ty && abs($sx - $x) < 0.45} { set x $sx }
+        }
         if {$dir eq "down"} { set s [list [expr {$x-$half}] [expr {$ty-0.16}] [expr {$x+$half}] $y] } \
         else { set s [list [expr {$x-$half}] $y [expr {$x+$half}] [expr {$ty+0.16}]] }
         lappend stubs [list $net $s $x $ty]
@@ -373,6 +377,7 @@ proc build {} {
         }
     }
     if {[llength $clashes]} { error "stub clashes:\n[join $clashes \n]" }
+    # Two stubs of one net that meet on a track from both sides share one abscissa and one via.
     foreach s $stubs {
         lassign $s net r x ty
         rect m1 {*}$r
@@ -509,34 +514,60 @@ set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set ports {in vout strobe vcm vref vinj vbn vbc vbf vbk avdd avss}
+set ports {in vout strobe pd vcm vref vinj vbn vbc vbf vbk vbs avdd avss}
+set input_gap 17
 
-# PMOS beside the deep n-well: Krummenacher load mirror split around its fixed load, preamp mirror
-# with dummies, injector inverter and vinj decoupling, vcm pseudo-resistors in wells of their own
+# PMOS BESIDE THE DEEP N-WELL
+# Upper row: half the Krummenacher load mirror, preamp mirror with dummies, servo follower mirror,
+# hold logic and switches, vinj decoupling; the vcm pseudo-resistors in wells of their own.
 row P \
-    [mos $pfet 1 4 up {kp_n2 avdd kp_n2 avdd kp_n2 avdd in avdd} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2} avdd] \
-    [mos $pfet 1 4 up {avdd kp_n2 avdd kp_n2 avdd kp_n2} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2}] \
+    [mos $pfet 1 4 up {avdd kp_n2 avdd kp_n2 avdd kp_n2} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2} avdd] \
     [mos $plvt 2 1 up {pa_n6 pa_n6 avdd pa_n7 avdd pa_n6 pa_n6} {pa_n6 pa_n6 pa_n6 pa_n6 pa_n6 pa_n6}] \
-    [mos $pfet 0.42 0.15 up {avdd ij_n1} {strobe}] \
+    [mos $pfet 2 2 up {sv_n6 avdd sv_n5} {sv_n6 sv_n6}] \
+    [mos $pfet 0.42 2 up {sv_n5 sv_n2} {sv_holdb}] \
+    [mos $pfet 0.42 0.5 up {sv_vs sv_n2} {sv_hold}] \
+    [mos $pfet 0.42 0.5 up {sv_hold avdd sv_n10} {sv_holdb sv_n9}] \
+    [mos $pfet 0.42 0.5 up {avdd sv_n9} {pd}] \
+    [mos $pfet 0.42 1 up {sv_holdb avdd} {sv_n10}] \
     [mos $pfet 5 5 up {avdd avdd} {vinj}] \
     [gap 6] \
     [iso [mos $pfet 0.42 2 up {pa_n1 vcm} {vcm} vcm]] \
     [gap 1.0] \
     [iso [mos $pfet 0.42 2 up {pa_n1 pa_n2} {pa_n2} pa_n2]]
 
-# Input pair and Krummenacher pair, each common-centroid between dummies, under the load's input
-# column; cascodes, follower, injector switches, Krummenacher tail and replica
+# Lower row, on the input channel: injector inverter, the other half of the load mirror around its
+# fixed load (one input column), the servo device with its pd cut, the servo sense mirror.
+row P \
+    [mos $pfet 0.42 0.15 up {avdd ij_n1} {strobe}] \
+    [mos $pfet 1 4 up {kp_n2 avdd kp_n2 avdd kp_n2 avdd in avdd} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2 kp_n2} avdd] \
+    [mos $pfet 1 4 up {in sv_n8} {sv_vs}] \
+    [mos $pfet 1 1 up {sv_n8 avdd} {pd}] \
+    [mos $pfet 3 8 up {sv_n1 avdd sv_n2} {sv_n1 sv_n1}]
+
+# NMOS IN THE DEEP N-WELL
+# Injector switches away from the input; input pair and Krummenacher pair, each common-centroid
+# between dummies, under the load's input column; cascodes, follower, Krummenacher tail and replica.
 row N \
-    [gap 21] \
-    [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4} avss] \
+    [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe} avss] \
+    [mos $nfet 0.42 0.15 up {ij_n2 vinj} {ij_n1}] \
+    [mos $nfet 0.42 0.15 up {avss ij_n2} {strobe}] \
+    [gap $input_gap] \
+    [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4}] \
     [mos $nlvt 1 1 down {avdd avdd kp_n1 in kp_n1 avdd avdd} {avdd vout vref vref vout avdd}] \
     [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
     [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
     [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}] \
-    [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe}] \
-    [mos $nfet 0.42 0.15 up {ij_n2 vinj} {ij_n1}] \
-    [mos $nfet 0.42 0.15 up {avss ij_n2} {strobe}] \
     [mos $nfet 1 4 up {kp_n1 avss kp_n2} {vbk vbk}]
+
+# Servo sense pair common-centroid between dummies, follower pair, hold switches and logic
+row N \
+    [mos $nfet 2 3 up {sv_n1 sv_n1 sv_n3 sv_n2 sv_n3 sv_n1 sv_n1} {sv_n1 vref sv_n4 sv_n4 vref sv_n1} avss] \
+    [mos $nfet 2 2 up {sv_n6 sv_n7 sv_n5} {sv_vs sv_n5}] \
+    [mos $nfet 0.42 0.15 up {vout sv_n4} {sv_holdb}] \
+    [mos $nfet 0.42 0.15 up {sv_n4 vref} {sv_hold}] \
+    [mos $nfet 0.42 0.5 up {sv_n9 avss sv_hold} {pd sv_holdb}] \
+    [mos $nfet 0.42 1 up {sv_holdb avss} {sv_n10}] \
+    [mos $nfet 1 1 up {avss avss} {sv_n10}]
 
 # Preamp tail and follower sink, unit fingers as in the bias bank's mirrors
 proc unit_fingers {n a b} {
@@ -548,25 +579,32 @@ row N [mos $nfet 1 2 up [unit_fingers 18 avss pa_n3] [lrepeat 18 vbn] avss]
 row N [mos $nfet 1 2 up [unit_fingers 17 avss pa_n3] [lrepeat 17 vbn] avss]
 row N [mos $nfet 1 2 up [unit_fingers 20 avss vout] [lrepeat 20 vbf] avss]
 
+# Servo tails on vbs, and its storage device
+row N [mos $nfet 0.5 8 up [unit_fingers 5 avss sv_n7] [lrepeat 5 vbs] avss]
+row N \
+    [mos $nfet 0.5 8 up {sv_n3 avss} {vbs} avss] \
+    [mos $nfet 0.5 8 up [unit_fingers 3 sv_n10 avss] [lrepeat 3 vbs]]
+row N [mos $nfet 7 7 up {avss avss avss avss avss} {sv_vs sv_vs sv_vs sv_vs} avss]
+
 # INPUT NODE
-# The input net's track in channel 1 runs between two vout tracks under a vout met3 strip that joins
-# Cf's bottom plate. It ends at the via stack that climbs to Cf's and Cinj's top plates, placed just
-# right of the last input terminal.
+# The input net's track in channel 2 ends at the via stack that climbs to Cf's and Cinj's top
+# plates, placed just right of the last input terminal, under a vout met3 strip joined to Cf's
+# bottom plate.
 place_rows
 set inx {}
-foreach ri {0 1} {
+foreach ri {1 2} {
     foreach t [row_terminals $ri] { if {[lindex $t 0] eq "in"} { lappend inx [lindex $t 2] } }
 }
+if {[info exists ::env(POPFE_DEBUG)]} { puts "INX $inx" }
 set in_left [tcl::mathfunc::min {*}$inx]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
-dict set channel_cage 1 {in vout}
-place_mim cf [mim 1.3 1.3 in vout] [list 1 $stack] [list 2 [expr {$stack + 2.35}]]
-place_mim cinj [mim 1 1 in ij_n2] [list 1 $stack] [list 0 $stack]
+place_mim cf [mim 1.3 1.3 in vout] [list 2 $stack] [list 3 [expr {$stack + 2.35}]]
+place_mim cinj [mim 1 1 in ij_n2] [list 2 $stack] [list 1 $stack]
 
 # PREAMP CAPACITORS
 # vcm filter and dominant-pole MIMs over the tail and follower-sink rows, plates on avss
-place_mim cvcm [mim 5 5 pa_n2 avss] [list 1 [expr {$stack + 6.0}]] [list 5 [expr {$stack + 6.0}]]
-place_mim cpole [mim 4.5 4.5 pa_n7 avss] [list 2 [expr {$stack + 14.5}]] [list 5 [expr {$stack + 14.5}]]
+place_mim cvcm [mim 5 5 pa_n2 avss] [list 2 [expr {$stack + 6.0}]] [list 7 [expr {$stack + 6.0}]]
+place_mim cpole [mim 4.5 4.5 pa_n7 avss] [list 3 [expr {$stack + 14.5}]] [list 7 [expr {$stack + 14.5}]]
 
 set geo [build]
 if {[info exists ::env(POPFE_DEBUG)]} {
@@ -577,19 +615,14 @@ if {[info exists ::env(POPFE_DEBUG)]} {
 set dn [wells $geo]
 set tracky [dict get $geo tracky]
 set rowbot [dict get $geo rowbot]
-set yin [dict get $tracky 1,in]
 
-# Cage: vout tracks beside the input track, the met3 strip over all three, and a met3 bar under the
-# via stack to Cf's plate.
+# Cage: a vout met3 strip over the input track, and a met3 bar under the via stack to Cf's plate
+set yin [dict get $tracky 2,in]
 set left [expr {$in_left - 0.4}]
 set right [expr {$stack - 0.6}]
-foreach side {a b} {
-    set ys [dict get $tracky 1,vout:$side]
-    rect m2 $left [expr {$ys - 0.1}] $right [expr {$ys + 0.1}]
-    via2 [expr {$left + 0.21}] $ys
-    via2 [expr {$right - 0.21}] $ys
-}
-rect m3 $left [expr {$yin - 0.82}] $right [expr {$yin + 0.82}]
+rect m3 $left [expr {$yin - 0.3}] $right [expr {$yin + 0.3}]
+rect m3 [expr {$right - 0.6}] [expr {$yin - 1.3}] [expr {$stack + 2.65}] [expr {$yin - 0.65}]
+rect m3 [expr {$right - 0.6}] [expr {$yin - 1.3}] $right [expr {$yin + 0.3}]
 set cf [put_mim $geo cf [expr {$stack + 2.35}] $yin]
 rect m3 [expr {$right - 0.6}] [expr {$yin - 1.3}] [expr {$stack + 2.65}] [expr {$yin - 0.65}]
 put_mim $geo cinj $stack [expr {$yin + 2.75}]
@@ -600,7 +633,7 @@ substrate_tap [expr {$d1 + 2.0}] [expr {$e1 - 2.0}]
 box [um [expr {$d1 + 1.9}]] [um [expr {$e1 - 2.5}]] [um [expr {$d1 + 2.1}]] [um [expr {$e1 - 2.3}]]
 label vsub c metal1
 
-set tail [expr {([dict get $rowbot 2] + [dict get $rowbot 4]) / 2.0 + 1.0}]
+set tail [expr {([dict get $rowbot 3] + [dict get $rowbot 5]) / 2.0 + 1.0}]
 put_mim $geo cvcm [expr {$stack + 6.0}] $tail
 put_mim $geo cpole [expr {$stack + 14.5}] $tail
 
