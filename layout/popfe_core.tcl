@@ -235,13 +235,19 @@ proc build {} {
     }
 
     # RISERS
+    # Switching nets climb nearest the rows, so that their tracks stay short and no analog track runs
+    # beside them to its own riser; avss stands between them and the analog risers.
+    global switching
+    set analog {}; set digital {}
+    foreach n [lsort [dict keys $netch]] {
+        if {[llength [dict get $netch $n]] < 2 || $n eq "avss"} { continue }
+        if {$n in $switching} { lappend digital $n } else { lappend analog $n }
+    }
     set riser [dict create]
     set k 0
-    foreach n [lsort [dict keys $netch]] {
-        if {[llength [dict get $netch $n]] > 1} {
-            dict set riser $n [expr {-2.5 - 0.9 * $k}]
-            incr k
-        }
+    foreach n [concat $digital avss $analog] {
+        dict set riser $n [expr {-2.5 - 0.9 * $k}]
+        incr k
     }
     foreach n $ports {
         if {![dict exists $netch $n]} { error "port $n has no terminal" }
@@ -516,6 +522,7 @@ set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set ports {in vout strobe pd vcm vref vinj vbn vbc vbf vbk vbs avdd avss}
 set input_gap 17
+set switching {strobe pd ij_n1 ij_n2 sv_hold sv_holdb sv_n9 sv_n10}
 
 # PMOS BESIDE THE DEEP N-WELL
 # Upper row: half the Krummenacher load mirror, preamp mirror with dummies, servo follower mirror,
