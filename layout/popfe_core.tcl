@@ -235,19 +235,50 @@ proc build {} {
     }
 
     # RISERS
-    # Switching nets climb nearest the rows, so that their tracks stay short and no analog track runs
-    # beside them to its own riser; avss stands between them and the analog risers.
-    global switching
-    set analog {}; set digital {}
-    foreach n [lsort [dict keys $netch]] {
-        if {[llength [dict get $netch $n]] < 2 || $n eq "avss"} { continue }
-        if {$n in $switching} { lappend digital $n } else { lappend analog $n }
+    # Each riser stands near the middle of its own terminals, clear of the other risers that share
+    # its channels and of the zones in riser_keepout (MIMs and the input cage); tracks then stay
+    # short. Switching nets keep a wider berth from analog risers.
+    global switching riser_keepout
+    set xs [dict create]
+    foreach t $terms {
+        lassign $t net ch x
+        dict lappend xs $net $x
     }
     set riser [dict create]
-    set k 0
-    foreach n [concat $digital avss $analog] {
-        dict set riser $n [expr {-2.5 - 0.9 * $k}]
-        incr k
+    set span [dict create]
+    set nets {}
+    foreach n [dict keys $netch] { if {[llength [dict get $netch $n]] > 1} { lappend nets $n } }
+    set nets [lsort -command {apply {{a b} {
+        upvar netch netch
+        expr {[llength [dict get $netch $b]] - [llength [dict get $netch $a]]}
+    }}} $nets]
+    foreach n $nets {
+        set chs [dict get $netch $n]
+        set lo [tcl::mathfunc::min {*}$chs]
+        set hi [tcl::mathfunc::max {*}$chs]
+        set v [lsort -real [dict get $xs $n]]
+        set target [lindex $v [expr {[llength $v] / 2}]]
+        set found ""
+        for {set k 0} {$k < 4000 && $found eq ""} {incr k} {
+            foreach sign {1 -1} {
+                set x [grid [expr {$target + $sign * 0.05 * $k}]]
+                set ok 1
+                foreach z $riser_keepout {
+                    lassign $z z1 z2
+                    if {$x > $z1 && $x < $z2} { set ok 0 }
+                }
+                dict for {m mx} $riser {
+                    lassign [dict get $span $m] mlo mhi
+                    if {$mhi < $lo || $mlo > $hi} { continue }
+                    set need [expr {(($n in $switching) != ($m in $switching)) ? 1.5 : 0.9}]
+                    if {abs($mx - $x) < $need} { set ok 0 }
+                }
+                if {$ok} { set found $x; break }
+            }
+        }
+        if {$found eq ""} { error "no place for the riser of $n" }
+        dict set riser $n $found
+        dict set span $n [list $lo $hi]
     }
     foreach n $ports {
         if {![dict exists $netch $n]} { error "port $n has no terminal" }
@@ -397,7 +428,14 @@ proc build {} {
         if {[dict exists $riser $net]} {
             set rx [dict get $riser $net]
             set x1 [expr {min($x1, $rx)}]
+            set x2 [expr {max($x2, $rx)}]
             via2 $rx $ty
+            # a stub's via beside the riser's would leave a notch in met2: fill it
+            foreach x $xs {
+                if {abs($x - $rx) < 0.8} {
+                    rect m2 [expr {min($x, $rx) - 0.16}] [expr {$ty - 0.16}] [expr {max($x, $rx) + 0.16}] [expr {$ty + 0.16}]
+                }
+            }
         }
         rect m2 [expr {$x1 - 0.1}] [expr {$ty - 0.1}] [expr {$x2 + 0.1}] [expr {$ty + 0.1}]
         if {$net in $ports && ![dict exists $riser $net]} {
@@ -523,6 +561,7 @@ set plvt sky130_fd_pr__pfet_01v8_lvt
 set ports {in vout strobe pd vcm vref vinj vbn vbc vbf vbk vbs avdd avss}
 set input_gap 17
 set switching {strobe pd ij_n1 ij_n2 sv_hold sv_holdb sv_n9 sv_n10}
+set riser_keepout {}
 
 # PMOS BESIDE THE DEEP N-WELL
 # Upper row: half the Krummenacher load mirror, preamp mirror with dummies, servo follower mirror,
@@ -605,6 +644,7 @@ foreach ri {1 2} {
 if {[info exists ::env(POPFE_DEBUG)]} { puts "INX $inx" }
 set in_left [tcl::mathfunc::min {*}$inx]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
+lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
 place_mim cf [mim 1.3 1.3 in vout] [list 2 $stack] [list 3 [expr {$stack + 2.35}]]
 place_mim cinj [mim 1 1 in ij_n2] [list 2 $stack] [list 1 $stack]
 
