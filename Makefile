@@ -38,6 +38,16 @@ build/lvs/popfe_core.spice: spice/popfe_core.spice spice/popfe_krum.spice build/
 	  grep -v -i '^\.include' spice/popfe_krum.spice; \
 	  grep -v -i '^\.include\|_wires' spice/popfe_core.spice; } >$@
 
+# The leaves' wires files, for the benches that instantiate the leaves, come from the extraction.
+build/extracted/popfe_core.spice: build/layout/popfe_core.gds build/lvs/popfe_core.spice
+	signoff extract signoff/popfe_core.toml popfe_core
+
+wires: build/extracted/popfe_core.spice layout/wires.tcl
+	tclsh layout/wires.tcl build/extracted/popfe_core.spice spice/wires
+
+doc/popfe_core.png: build/layout/popfe_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
+
 sim: netlists
 	signoff sim signoff/popfe.toml train --corner tt --at fast=1,0 --at ileak=0 --out build/signoff/train_tt
 
