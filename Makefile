@@ -54,7 +54,7 @@ sim: netlists
 test:
 	tclsh tests/run.tcl
 
-check: netlists test
+check: netlists layout test
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "=== signoff run $$c"; \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).txt; \

@@ -165,3 +165,31 @@
 - **vcm fell 13 mV and vbs 6% once the master became series pairs.** Cause: the single-unit feeds
   (vcm, vbc, vbs) mirror a series-pair master a few % short. Left as is: vcm 0.80 to 0.88 V and vbs
   within 9% of the table still meet their rows; the line table's vcm window moved down by 10 mV.
+
+## Core layout
+
+- **gencell returned no cell name and Magic's own commands broke.** Cause: the script defined a proc
+  named `snap`, which is a Magic command that the generators call. Fix: the grid proc is `grid`.
+- **Two input-side stubs asked for opposite track orders (no track order in channel 1).** Cause: a
+  load column of the PMOS row and a column of the Krummenacher pair, one on avdd and one on the input,
+  stood within 0.2 um of each other in both directions. Fix: the NMOS row's gap moves the input pair
+  and Krummenacher pair 1 um right; the router now orders tracks from the stubs that face each other.
+- **LVS counted the dummies as devices.** Cause: dummy fingers had their source and drain on the
+  shared column's net but the gate on a rail, so they were not shorted. Fix: each dummy's gate is on
+  the same net as its columns.
+- **LVS found every riser port open.** Cause: the port label was placed above the riser's end. Fix:
+  the label sits on the riser's top 0.3 um.
+- **The input net read 2.67 fF to vout, 1.7 fF over the wires file's estimate.** Cause: vout tracks
+  on both sides of the input track as well as the met3 strip above it. Fix: only the met3 strip over
+  the input track (joined to Cf's bottom plate) is kept: 1.03 fF.
+- **Strobe coupled 0.13 fF into the input.** Cause: the strobe track ran to its riser under the
+  input stubs of the input pair and the Krummenacher pair. Fix: the injector switches and inverter
+  stand at the left end of their rows, away from the input; the extraction now has no strobe-to-input
+  capacitance.
+- **Fast peaking read 68 ns at tt on the extracted core (limit 60).** Cause: every riser stood left
+  of the rows, so multi-channel nets ran 20 to 50 um of track to it; the dominant-pole node carried
+  39 fF of wiring beside its 4.5 x 4.5 um MIM, the mirror node 42 fF and vout 53 fF. Fix: each riser
+  stands near the middle of its own terminals, clear of the MIMs and the input cage: 19.8, 19.7 and
+  35 fF, and 52.0 ns fast at tt.
+- **Via notches in met2 where a riser's via met a stub's via on the same track.** Fix: the gap
+  between the two pads is filled.
