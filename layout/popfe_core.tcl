@@ -221,7 +221,6 @@ proc build {} {
     }
     set chnets [dict create]
     foreach t $terms {
-        if {[info exists ::env(POPFE_DEBUG)]} { puts "TERM $t" }
         lassign $t net ch x y dir
         dict lappend chnets $ch $net
     }
@@ -641,7 +640,6 @@ set inx {}
 foreach ri {1 2} {
     foreach t [row_terminals $ri] { if {[lindex $t 0] eq "in"} { lappend inx [lindex $t 2] } }
 }
-if {[info exists ::env(POPFE_DEBUG)]} { puts "INX $inx" }
 set in_left [tcl::mathfunc::min {*}$inx]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
 lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
@@ -654,11 +652,6 @@ place_mim cvcm [mim 5 5 pa_n2 avss] [list 2 [expr {$stack + 6.0}]] [list 7 [expr
 place_mim cpole [mim 4.5 4.5 pa_n7 avss] [list 3 [expr {$stack + 14.5}]] [list 7 [expr {$stack + 14.5}]]
 
 set geo [build]
-if {[info exists ::env(POPFE_DEBUG)]} {
-    puts "ROWBOT [dict get $geo rowbot]"
-    puts "CHTOP [dict get $geo chtop]"
-    dict for {k v} [dict get $geo tracky] { puts "TRACK $k $v" }
-}
 set dn [wells $geo]
 set tracky [dict get $geo tracky]
 set rowbot [dict get $geo rowbot]
@@ -685,8 +678,6 @@ put_mim $geo cvcm [expr {$stack + 6.0}] $tail
 put_mim $geo cpole [expr {$stack + 14.5}] $tail
 
 # SAVE
-select top cell
-puts "BBOX [box values]"
 writeall force
 gds write popfe_core.gds
 quit -noprompt
