@@ -133,7 +133,8 @@ set terminals {}
 set mims [dict create]
 set channel_min {}
 set channel_order {}
-set channel_cage {}
+set channel_quiet {}
+set riser_target {}
 set ports {}
 
 proc place_rows {} {
@@ -205,7 +206,7 @@ proc near {r1 r2 s} {
 }
 
 proc build {} {
-    global rows terminals mims channel_min channel_order channel_cage ports pitch margin riser
+    global rows terminals mims channel_min channel_order channel_quiet ports pitch margin riser
     set nrows [llength $rows]
 
     # TERMINALS BY CHANNEL
@@ -235,9 +236,10 @@ proc build {} {
 
     # RISERS
     # Each riser stands near the middle of its own terminals, clear of the other risers that share
-    # its channels and of the zones in riser_keepout (MIMs and the input cage); tracks then stay
-    # short. Switching nets keep a wider berth from analog risers.
-    global switching riser_keepout
+    # its channels and of the zones in riser_keepout (MIMs and the input cage, each over all channels
+    # or over a range of them); tracks then stay short. Switching nets keep a wider berth from analog
+    # risers.
+    global switching riser_keepout riser_target
     set xs [dict create]
     foreach t $terms {
         lassign $t net ch x
@@ -257,13 +259,15 @@ proc build {} {
         set hi [tcl::mathfunc::max {*}$chs]
         set v [lsort -real [dict get $xs $n]]
         set target [lindex $v [expr {[llength $v] / 2}]]
+        if {[dict exists $riser_target $n]} { set target [dict get $riser_target $n] }
         set found ""
         for {set k 0} {$k < 4000 && $found eq ""} {incr k} {
             foreach sign {1 -1} {
                 set x [grid [expr {$target + $sign * 0.05 * $k}]]
                 set ok 1
                 foreach z $riser_keepout {
-                    lassign $z z1 z2
+                    lassign $z z1 z2 zlo zhi
+                    if {$zlo ne "" && ($hi < $zlo || $lo > $zhi)} { continue }
                     if {$x > $z1 && $x < $z2} { set ok 0 }
                 }
                 dict for {m mx} $riser {
@@ -330,10 +334,10 @@ proc build {} {
             set pending [lsearch -all -inline -exact -not $pending $pick]
         }
         set nets [concat [dict get $groups a] $middle [dict get $groups c]]
-        if {[dict exists $channel_cage $c]} {
-            lassign [dict get $channel_cage $c] inner outer
-            set i [lsearch -exact $nets $inner]
-            set nets [lreplace $nets $i $i $outer:a $inner $outer:b]
+        # A quiet net takes the channel's top track, with an empty track between it and the rest.
+        if {[dict exists $channel_quiet $c]} {
+            set quiet [dict get $channel_quiet $c]
+            set nets [concat $quiet [list -] [lsearch -all -inline -exact -not $nets $quiet]]
         }
         dict set order $c $nets
     }
@@ -564,7 +568,7 @@ set riser_keepout {}
 
 # PMOS BESIDE THE DEEP N-WELL
 # Upper row: half the Krummenacher load mirror, preamp mirror with dummies, servo follower mirror,
-# hold logic and switches, vinj decoupling; the vcm pseudo-resistors in wells of their own.
+# hold logic and switches; the vcm pseudo-resistors in wells of their own.
 row P \
     [mos $pfet 1 4 up {avdd kp_n2 avdd kp_n2 avdd kp_n2} {kp_n2 kp_n2 kp_n2 kp_n2 kp_n2} avdd] \
     [mos $plvt 2 1 up {pa_n6 pa_n6 avdd pa_n7 avdd pa_n6 pa_n6} {pa_n6 pa_n6 pa_n6 pa_n6 pa_n6 pa_n6}] \
@@ -574,8 +578,7 @@ row P \
     [mos $pfet 0.42 0.5 up {sv_hold avdd sv_n10} {sv_holdb sv_n9}] \
     [mos $pfet 0.42 0.5 up {avdd sv_n9} {pd}] \
     [mos $pfet 0.42 1 up {sv_holdb avdd} {sv_n10}] \
-    [mos $pfet 5 5 up {avdd avdd} {vinj}] \
-    [gap 6] \
+    [gap 13.3] \
     [iso [mos $pfet 0.42 2 up {pa_n1 vcm} {vcm} vcm]] \
     [gap 1.0] \
     [iso [mos $pfet 0.42 2 up {pa_n1 pa_n2} {pa_n2} pa_n2]]
@@ -607,7 +610,7 @@ row N \
 # Servo sense pair common-centroid between dummies, follower pair, hold switches and logic
 row N \
     [mos $nfet 2 3 up {sv_n1 sv_n1 sv_n3 sv_n2 sv_n3 sv_n1 sv_n1} {sv_n1 vref sv_n4 sv_n4 vref sv_n1} avss] \
-    [mos $nfet 2 2 up {sv_n6 sv_n7 sv_n5} {sv_vs sv_n5}] \
+    [mos $nfet 0.5 1 up {sv_n6 sv_n7 sv_n5} {sv_vs sv_n5}] \
     [mos $nfet 0.42 0.15 up {vout sv_n4} {sv_holdb}] \
     [mos $nfet 0.42 0.15 up {sv_n4 vref} {sv_hold}] \
     [mos $nfet 0.42 0.5 up {sv_n9 avss sv_hold} {pd sv_holdb}] \
@@ -624,12 +627,11 @@ row N [mos $nfet 1 2 up [unit_fingers 18 avss pa_n3] [lrepeat 18 vbn] avss]
 row N [mos $nfet 1 2 up [unit_fingers 17 avss pa_n3] [lrepeat 17 vbn] avss]
 row N [mos $nfet 1 2 up [unit_fingers 20 avss vout] [lrepeat 20 vbf] avss]
 
-# Servo tails on vbs, and its storage device
+# Servo tails on vbs
 row N [mos $nfet 0.5 8 up [unit_fingers 5 avss sv_n7] [lrepeat 5 vbs] avss]
 row N \
-    [mos $nfet 0.5 8 up {sv_n3 avss} {vbs} avss] \
+    [mos $nfet 0.5 8 up {avss sv_n3 avss} {vbs vbs} avss] \
     [mos $nfet 0.5 8 up [unit_fingers 3 sv_n10 avss] [lrepeat 3 vbs]]
-row N [mos $nfet 7 7 up {avss avss avss avss avss} {sv_vs sv_vs sv_vs sv_vs} avss]
 
 # INPUT NODE
 # The input net's track in channel 2 ends at the via stack that climbs to Cf's and Cinj's top
@@ -650,6 +652,33 @@ place_mim cinj [mim 1 1 in ij_n2] [list 2 $stack] [list 1 $stack]
 # vcm filter and dominant-pole MIMs over the tail and follower-sink rows, plates on avss
 place_mim cvcm [mim 5 5 pa_n2 avss] [list 2 [expr {$stack + 6.0}]] [list 7 [expr {$stack + 6.0}]]
 place_mim cpole [mim 4.5 4.5 pa_n7 avss] [list 3 [expr {$stack + 14.5}]] [list 7 [expr {$stack + 14.5}]]
+
+# SERVO STORAGE AND VINJ DECOUPLING
+# CS stands over the top row and its gate channel, its avdd plate shielding the hold logic's gate
+# tracks; vs takes the top track of the channel below, beside the hold switch's drain, and climbs
+# to the top plate there. CV stands left of the injector, on vinj's own channel.
+foreach t [row_terminals 0] {
+    lassign $t net ch x
+    if {$net eq "sv_vs"} { set vs_drain $x }
+}
+set cs_x [grid [expr {$vs_drain - 0.9}]]
+foreach t [row_terminals 3] {
+    lassign $t net ch x
+    if {$net eq "sv_vs"} { dict set riser_target sv_vs $x }
+}
+
+# The pd delay line climbs with the other hold nets, right of the storage, not beside vs's riser.
+foreach t [row_terminals 0] {
+    lassign $t net ch x
+    if {$net eq "sv_n10"} { dict set riser_target sv_n10 $x }
+}
+dict set channel_quiet 1 sv_vs
+place_mim cs [mim 17 17 sv_vs avdd] [list 1 $cs_x] [list 1 [expr {$cs_x - 7.0}]]
+lassign [bounds [dict get $mims cs capm]] a b c d
+lappend riser_keepout [list [expr {$cs_x - ($c - $a) / 2.0 - 0.6}] [expr {$cs_x + ($c - $a) / 2.0 + 2.6}] 0 0]
+lappend riser_keepout [list [expr {$cs_x - 7.9}] [expr {$cs_x - 6.1}] 0 1]
+set cv_x -9.0
+place_mim cv [mim 10 10 vinj avss] [list 3 [expr {$cv_x - 6.7}]] [list 3 [expr {$cv_x + 5.6}]]
 
 set geo [build]
 set dn [wells $geo]
@@ -676,6 +705,8 @@ label vsub c metal1
 set tail [expr {([dict get $rowbot 3] + [dict get $rowbot 5]) / 2.0 + 1.0}]
 put_mim $geo cvcm [expr {$stack + 6.0}] $tail
 put_mim $geo cpole [expr {$stack + 14.5}] $tail
+put_mim $geo cs $cs_x [expr {[dict get $tracky 1,sv_vs] + 10.7}]
+put_mim $geo cv $cv_x [dict get $tracky 3,vinj]
 
 # SAVE
 writeall force
