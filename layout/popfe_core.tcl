@@ -334,11 +334,18 @@ proc build {} {
             set pending [lsearch -all -inline -exact -not $pending $pick]
         }
         set nets [concat [dict get $groups a] $middle [dict get $groups c]]
-        # A quiet net takes the channel's top track, with an empty track between it and the rest.
-        if {[dict exists $channel_quiet $c]} {
-            set quiet [dict get $channel_quiet $c]
-            set nets [concat $quiet [list -] [lsearch -all -inline -exact -not $nets $quiet]]
-        }
+        # A quiet net takes the channel's top track, or keeps its place, with empty tracks between it
+        # and the rest.
+        if {[dict exists $channel_quiet $c]} { foreach {quiet where} [dict get $channel_quiet $c] {
+            if {$where eq "top"} {
+                set nets [concat $quiet [list -] [lsearch -all -inline -exact -not $nets $quiet]]
+            } elseif {$where eq "bottom"} {
+                set nets [concat [lsearch -all -inline -exact -not $nets $quiet] [list - $quiet]]
+            } else {
+                set i [lsearch -exact $nets $quiet]
+                set nets [lreplace $nets $i $i - $quiet -]
+            }
+        } }
         dict set order $c $nets
     }
 
@@ -487,9 +494,16 @@ proc wells {geo} {
     rect nwell [expr {$d1 - 0.4}] [expr {$e2 - 1.1}] [expr {$d2 + 0.4}] [expr {$e2 + 0.4}]
     rect nwell [expr {$d1 - 0.4}] [expr {$e1 - 0.4}] [expr {$d1 + 1.1}] [expr {$e2 + 0.4}]
     rect nwell [expr {$d2 - 1.1}] [expr {$e1 - 0.4}] [expr {$d2 + 0.4}] [expr {$e2 + 0.4}]
+    # The PMOS well reaches down to the ring except under the input's channel, which keeps the
+    # input's stubs and track off avdd; the gap there stays over 4.5 um from the deep n-well.
+    global well_gap
     if {[llength $pbox]} {
         lassign [bounds $pbox] p1 q1 p2 q2
-        rect nwell [expr {$p1 - 0.18}] [expr {min($q1 - 0.18, $e2 - 0.5)}] [expr {$p2 + 0.18}] [expr {$q2 + 0.18}]
+        lassign $well_gap g1 g2
+        rect nwell [expr {$p1 - 0.18}] [expr {$q1 - 0.18}] [expr {$p2 + 0.18}] [expr {$q2 + 0.18}]
+        rect nwell [expr {$p1 - 0.18}] [expr {min($q1 - 0.18, $e2 - 0.5)}] $g1 [expr {$q1 - 0.18}]
+        rect nwell $g2 [expr {min($q1 - 0.18, $e2 - 0.5)}] [expr {$p2 + 0.18}] [expr {$q1 - 0.18}]
+        if {$q1 - 0.18 - $e2 < 4.5} { error "PMOS well [format %.2f [expr {$q1 - 0.18 - $e2}]] um from the deep n-well" }
     }
     foreach b $isoboxes {
         lassign $b a b c d
@@ -643,6 +657,8 @@ foreach ri {1 2} {
     foreach t [row_terminals $ri] { if {[lindex $t 0] eq "in"} { lappend inx [lindex $t 2] } }
 }
 set in_left [tcl::mathfunc::min {*}$inx]
+dict set channel_quiet 2 {in bottom}
+set well_gap [list [expr {$in_left - 3.0}] [expr {[tcl::mathfunc::max {*}$inx] + 6.0}]]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
 lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
 place_mim cf [mim 1.3 1.3 in vout] [list 2 $stack] [list 3 [expr {$stack + 2.35}]]
@@ -672,7 +688,10 @@ foreach t [row_terminals 0] {
     lassign $t net ch x
     if {$net eq "sv_n10"} { dict set riser_target sv_n10 $x }
 }
-dict set channel_quiet 1 sv_vs
+dict set channel_quiet 1 {sv_vs top pa_n7 around}
+
+# The dominant-pole node climbs clear of the hold nets' risers.
+dict set riser_target pa_n7 [expr {$cs_x + 20.0}]
 place_mim cs [mim 17 17 sv_vs avdd] [list 1 $cs_x] [list 1 [expr {$cs_x - 7.0}]]
 lassign [bounds [dict get $mims cs capm]] a b c d
 lappend riser_keepout [list [expr {$cs_x - ($c - $a) / 2.0 - 0.6}] [expr {$cs_x + ($c - $a) / 2.0 + 2.6}] 0 0]
