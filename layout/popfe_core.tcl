@@ -239,7 +239,7 @@ proc build {} {
     # its channels and of the zones in riser_keepout (MIMs and the input cage, each over all channels
     # or over a range of them); tracks then stay short. Switching nets keep a wider berth from analog
     # risers.
-    global switching riser_keepout riser_target
+    global switching riser_keepout switching_keepout riser_target
     set xs [dict create]
     foreach t $terms {
         lassign $t net ch x
@@ -265,7 +265,9 @@ proc build {} {
             foreach sign {1 -1} {
                 set x [grid [expr {$target + $sign * 0.05 * $k}]]
                 set ok 1
-                foreach z $riser_keepout {
+                set zones $riser_keepout
+                if {$n in $switching} { set zones [concat $zones $switching_keepout] }
+                foreach z $zones {
                     lassign $z z1 z2 zlo zhi
                     if {$zlo ne "" && ($hi < $zlo || $lo > $zhi)} { continue }
                     if {$x > $z1 && $x < $z2} { set ok 0 }
@@ -579,6 +581,7 @@ set ports {in vout strobe pd vcm vref vinj vbn vbc vbf vbk vbs avdd avss}
 set input_gap 17
 set switching {strobe pd ij_n1 ij_n2 sv_hold sv_holdb sv_n9 sv_n10}
 set riser_keepout {}
+set switching_keepout {}
 
 # PMOS BESIDE THE DEEP N-WELL
 # Upper row: half the Krummenacher load mirror, preamp mirror with dummies, servo follower mirror,
@@ -660,7 +663,13 @@ set in_left [tcl::mathfunc::min {*}$inx]
 dict set channel_quiet 2 {in bottom}
 set well_gap [list [expr {$in_left - 3.0}] [expr {[tcl::mathfunc::max {*}$inx] + 6.0}]]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
-lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
+# Analog risers keep off the input cage, Cf and Cinj, and off the preamp MIMs' plates and via
+# stacks; switching risers keep off the whole span.
+lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 5.4}]]
+lappend riser_keepout [list [expr {$stack + 6.0 - 3.6}] [expr {$stack + 14.5 + 4.3}] 4 7]
+lappend riser_keepout [list [expr {$stack + 6.0 - 0.9}] [expr {$stack + 6.0 + 0.9}] 2 2]
+lappend riser_keepout [list [expr {$stack + 14.5 - 0.9}] [expr {$stack + 14.5 + 0.9}] 3 3]
+lappend switching_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
 place_mim cf [mim 1.3 1.3 in vout] [list 2 $stack] [list 3 [expr {$stack + 2.35}]]
 place_mim cinj [mim 1 1 in ij_n2] [list 2 $stack] [list 1 $stack]
 
