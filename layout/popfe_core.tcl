@@ -697,7 +697,7 @@ foreach t [row_terminals 0] {
     lassign $t net ch x
     if {$net eq "sv_n10"} { dict set riser_target sv_n10 $x }
 }
-dict set channel_quiet 1 {sv_vs top pa_n7 around}
+dict set channel_quiet 1 {sv_vs top pa_n7 around ij_n2 around}
 
 # The dominant-pole node climbs clear of the hold nets' risers.
 dict set riser_target pa_n7 [expr {$cs_x + 20.0}]
