@@ -193,3 +193,27 @@
   35 fF, and 52.0 ns fast at tt.
 - **Via notches in met2 where a riser's via met a stub's via on the same track.** Fix: the gap
   between the two pads is filled.
+- **LVS refused the core once the servo and injector schematics changed.** Cause: the layout still
+  had the four W7 L7 storage devices, the W5 L5 vinj decoupling device, a one-unit sense tail and the
+  W2 L2 follower pair. Fix: CS (17 x 17 um) stands over the top row with its avdd plate down, CV
+  (10 x 10 um) left of the injector with its avss plate down, the sense tail has two units and the
+  follower pair is W0.5 L1.
+- **Wide-metal spacing failed beside CS (met3.3d).** Cause: a riser stood 0.31 um from the storage
+  plate, and met3 wider than 3 um needs 0.4 um. Fix: risers keep 2.6 um from CS's capm edge.
+- **Digital nets coupled 2.5 fF into vs.** Cause: vs's riser took the median of its terminals, fell in
+  the input keepout and was pushed to the right edge, so vs ran 38 um along the hold logic's tracks
+  (hold, holdb, pd and the pd delay). Fix: vs's riser stands at the follower pair's gate and vs takes
+  the top track of its channel with an empty track below: 0.18 fF from full-swing nets.
+- **The dominant-pole node took 3.4 fF from the hold logic.** Cause: its riser stood 1.5 um from the
+  hold risers and its track ran beside theirs. Fix: its riser stands 5 um right of them and its track
+  has empty tracks on both sides: 1.7 fF.
+- **The train's return doubled on the extracted core (67 e at tt, slow mode, against 26 e on the
+  schematic).** Cause: the Krummenacher tail's riser was pushed 20 um left by the input keepout,
+  which left 13 fF of wiring on the pair's tail node. The tail then lagged vout on the return, so vout
+  undershot by 660 e (97 e on the schematic) and was still 49 e low at the next hit. Fix: analog risers
+  may stand right of Cf, outside the preamp MIMs' plates and vias, and the tail's riser now stands
+  beside its own terminals: 7.3 fF, an undershoot of 412 e, and a return of 13 e.
+- **Moving the input net off the PMOS well did not lower its total.** Cause: the well under the input
+  channel only traded avdd for the substrate (1.1 fF moved from avdd to vsub). Only length and
+  neighbours count. Fix: the input takes the bottom track of its channel with an empty track above, so
+  its three lower stubs are short: 7.53 fF in all, 6.98 fF now.
