@@ -619,10 +619,10 @@ row N \
     [gap $input_gap] \
     [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4}] \
     [mos $nlvt 1 1 down {avdd avdd kp_n1 in kp_n1 avdd avdd} {avdd vout vref vref vout avdd}] \
+    [mos $nfet 1 4 down {kp_n1 avss kp_n2} {vbk vbk}] \
     [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
     [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
-    [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}] \
-    [mos $nfet 1 4 up {kp_n1 avss kp_n2} {vbk vbk}]
+    [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}]
 
 # Servo sense pair common-centroid between dummies, follower pair, hold switches and logic
 row N \
@@ -692,15 +692,12 @@ foreach t [row_terminals 3] {
     if {$net eq "sv_vs"} { dict set riser_target sv_vs $x }
 }
 
-# The pd delay line climbs with the other hold nets, right of the storage, not beside vs's riser.
-foreach t [row_terminals 0] {
-    lassign $t net ch x
-    if {$net eq "sv_n10"} { dict set riser_target sv_n10 $x }
-}
-dict set channel_quiet 1 {sv_vs top pa_n7 around ij_n2 around}
+dict set channel_quiet 1 {sv_vs top pa_n7 bottom ij_n2 around}
 
-# The dominant-pole node climbs clear of the hold nets' risers.
-dict set riser_target pa_n7 [expr {$cs_x + 20.0}]
+# The dominant-pole node climbs left of the hold nets' risers and takes the bottom of the channel
+# under the top row, so that no hold net's stub or riser crosses its tracks.
+dict set riser_target pa_n7 [expr {$cs_x + 10.0}]
+foreach net {sv_hold sv_holdb pd sv_n9 sv_n10} { dict set riser_target $net [expr {$cs_x + 17.0}] }
 place_mim cs [mim 17 17 sv_vs avdd] [list 1 $cs_x] [list 1 [expr {$cs_x - 7.0}]]
 lassign [bounds [dict get $mims cs capm]] a b c d
 lappend riser_keepout [list [expr {$cs_x - ($c - $a) / 2.0 - 0.6}] [expr {$cs_x + ($c - $a) / 2.0 + 2.6}] 0 0]
