@@ -213,6 +213,18 @@
   undershot by 660 e (97 e on the schematic) and was still 49 e low at the next hit. Fix: analog risers
   may stand right of Cf, outside the preamp MIMs' plates and vias, and the tail's riser now stands
   beside its own terminals: 7.3 fF, an undershoot of 412 e, and a return of 13 e.
+- **The return still read 107 e at ss_hot in slow mode (32 e on the schematic).** Cause: the 7.3 fF
+  left on the Krummenacher tail; the same extraction with the tail's wiring removed read 36 e, and
+  with the load mirror's or the dominant-pole node's wiring removed 90 and 96 e. Fix: the tail device
+  stands beside its pair with its drains up, so the tail node stays in the input channel with no
+  riser: 4.8 fF and 69 e. The rest (115 e at ss_hot, slow, 1 nA) is open.
+- **Wake read 154 us at tt on the extracted core (13 to 25 us on the schematic).** Cause: when the
+  servo's hold ends, about 150 us after pd falls, hold and holdb kicked the dominant-pole node through
+  1.7 fF of crossings of their risers and stubs over its tracks, and vout dipped by 355 e for 1 us.
+  Fix: that node's riser stands left of the hold risers and it takes the bottom track of the channel
+  under the top row: 0.41 fF, and 18 us in slow mode at 0 nA. The other three cases still fail (178
+  to 248 us), with the servo's output node (net2) taking 3.7 fF from the hold logic before it is
+  joined to vs.
 - **Moving the input net off the PMOS well did not lower its total.** Cause: the well under the input
   channel only traded avdd for the substrate (1.1 fF moved from avdd to vsub). Only length and
   neighbours count. Fix: the input takes the bottom track of its channel with an empty track above, so
