@@ -94,6 +94,28 @@
 - **A dummy on the storage node against the hold switch's charge made the step worse** (about +1 mV
   at every corner against +0.4 mV without it). Cause: the sense output's own injection already
   offsets the switch's, and the dummy's whole channel lands on the storage. Fix: no dummy.
+- **A 50 mV avdd step fired a false hit and left the baseline 100 to 170 e off.** Cause: the vinj
+  decoupling was a PMOS gate capacitor whose channel sat at avdd, so the step moved vinj by 45 mV and
+  Cinj carried that into the input (about 900 e); and the servo's storage, then an NMOS capacitor to
+  avss, let avdd move the servo device's gate-source voltage one for one. Fix: vinj decoupled by a
+  10 x 10 um MIM to avss; the storage is a MIM to avdd.
+- **With the storage on avdd, a step still shifted the baseline by 40 e at ss and 1 nA.** Cause: the
+  hold follower's W2 L2 input gate was 4% of the storage's capacitance to avss, so vs followed a step
+  only to 96%. Fix: a W0.5 L1 follower pair and a 17 x 17 um storage (0.6 pF) with a two-unit sense
+  tail, which keeps the loop's speed; the step bench reads 87 e at worst with the train's own drift in.
+- **The faster servo raised return_e at 1 nA from 18 e to 73 e.** Cause: the servo takes the train's
+  mean current for leakage (4000 e every 2 us is 0.32 nA). Kept: the storage and tail were sized so
+  that the servo's crossover at 1 nA stays near 1 kHz (a time constant above 150 us), which leaves
+  return_fast and return_slow under 80 e.
+- **A power-up never settled within 2 s once ngspice's gmin was lowered.** Cause: the vcm filter's
+  pseudo-resistor charges its 60 fF from 0 V through its subthreshold current alone over the last few
+  hundred millivolts; with the default gmin of 1 pS the junctions' gmin had been doing that in
+  milliseconds. Fix: a switch shorts the filter while pd is high, and pd is held through the supply
+  ramp; power-up now takes 3 to 8 ms, set by the servo acquiring from a storage that starts at avdd.
+- **The first filter switch pulled the filtered vcm to 0.36 V and the gain to 2.6 uV/e.** Cause: an
+  NMOS switch with its gate at avss leaks from the filter node (drain to body) more than the
+  pseudo-resistor can supply. Fix: a PMOS switch whose well sits on the filter node and whose gate
+  idles at vcm, driven by an inverter supplied from vcm, so that off it is one more pseudo-resistor.
 
 ## Benches
 
@@ -131,6 +153,20 @@
 - **The wake run rang from point to point.** Cause: the trapezoidal rule with steps of microseconds
   between edges gave numerical false hits and wrong settling times. Fix: `.option method=gear`, which
   agreed with checks at 0.5 us and 20 us steps.
+- **The supply step bench stepped nothing.** Cause: ngspice's reset re-reads the circuit and drops
+  every alter made before it. Fix: the steps are altered in after the reset.
+- **A 3.6 ms leakage-step run lost every pad pulse after the first.** Cause: the pad pulse's 100 fs top
+  is below the breakpoint resolution of a run that long. Fix: the top is a pad parameter (100 fs by
+  default, 50 ps in the leakage-step bench) and the amplitudes count its charge; tests/cases/pad_long
+  checks the charge of the last pulse of such a run.
+- **The servo's held storage drifted 1.3 mV/ms in pd at ff_hot.** Cause: ngspice's default gmin of
+  1 pS across the hold switch's junction, 0.6 pA, ten times the kit's own junction leakage there.
+  Fix: the wake bench sets gmin to 1 fS; the drift is then 0.13 mV/ms and a 10 ms pd still wakes in
+  26 us at 1 nA.
+- **The leakage step under the whole train never came back within 100 e of the idle level.** Cause:
+  under a hit every 2 us the servo takes the train's mean current for leakage and the baseline settles
+  about 810 e below idle (the row's reference), so the band is never reached. Kept: the row runs with a
+  hit every 100 us; notes/leakstep-train.md records the train version.
 
 ## popfe_bias (bias bank)
 
@@ -229,3 +265,37 @@
   channel only traded avdd for the substrate (1.1 fF moved from avdd to vsub). Only length and
   neighbours count. Fix: the input takes the bottom track of its channel with an empty track above, so
   its three lower stubs are short: 7.53 fF in all, 6.98 fF now.
+## popfe_disc falling trip, blanking and the floor bench
+
+- **The hysteresis could not both guard the noisy return and let hit fall on a risen baseline.** At ss
+  in slow mode the 1000 e threshold stands 13.9 mV above the baseline, and the 10.8 to 12.4 mV
+  hysteresis left hit stuck high once the baseline rose by about 60 e. A hysteresis that scales with
+  the threshold's height does no better at the worst corner, since it must still reach 4.5 sigma there.
+  Fix: MH is 1 unit at L4 (hit falls a few mV under its rising trip), and a blanking clamp (MXA)
+  holds x high for 0.15 / 0.35 us after hit falls (tt). The floor bench reads 152 to 293 e for the
+  floor and a re-crossing margin of 6.7 sigma or more at every corner in both modes.
+- **hit fired about 1.4 us after pd's release (disc bench, tt, fast mode, last segment).** Cause: the
+  pair's tail (about 0.3 pF with the wells and gates) charges first, and d1's large mirror gates lag
+  po, so po crossed the inverter's trip for 0.2 us. The old 11 mV hysteresis then held hit high until
+  the bench's ramp, so the ramp window counted this edge as its one hit and the fault stayed hidden.
+  Fix: a second blanking node hw, pulled to avss in pd and charged by one PMOS unit into 34 fF once
+  vbp comes down, holds x high through the wake (MXW).
+- **A blanking timer discharged by one vbd unit did not cover the wake.** Cause: vbp, and with it the
+  tail, comes up about 0.8 us after vbd. Fix: the timers charge from vbp (one PMOS unit each).
+- **A clamp on x through a switch gated by hit made hit chatter on slow ramps.** With the switch next
+  to x, hit's rising edge kicked x back up through its gate; with it next to avdd, its middle node
+  (kicked above avdd) dumped charge into x as the timer reset, and hit fired 13 times on one ramp.
+  Fix: one clamp device on x whose gate hb is taken down by CC from hit's falling edge, so nothing on
+  x switches with hit itself.
+- **In slow mode hit bounced back up as it fell (the floor bench read every step as a second hit).**
+  Cause: x crosses the NOR's threshold in tens of ns, and hb's fall coupled through MXA's gate into x
+  before MXA conducted. Fix: CX (2.65 fF from n2 to x) kicks x the way it is going at both edges.
+- **The floor bench's step that lowers vth kept hit high instead of firing a second hit.** Cause: the
+  step started at the interpolated fall and raced it. Fix: it starts 1 ns after the fall, which reads
+  the return's slope times about 2.5 ns high.
+- **A step of 1.2 threshold heights fired no second hit at ss_cold in slow mode.** Cause: it left 2.5
+  mV of overdrive on the settled baseline, and the slow starved inverter had not switched 2 us later.
+  Fix: a step of two heights must fire.
+- **The floor bench's margin search read the same answer at every step.** Cause: `gt $vtfall` in an
+  included file, where a $ after a blank starts a comment, so the decision vector was never made and
+  kept an older value. Fix: `gt ($vtfall)`, and every decision vector is set to -1 first and checked.
