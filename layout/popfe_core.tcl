@@ -579,7 +579,7 @@ set pfet sky130_fd_pr__pfet_01v8
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set ports {in vout strobe pd vcm vref vinj vbn vbc vbf vbk vbs avdd avss}
 set input_gap 17
-set switching {strobe pd ij_n1 ij_n2 sv_hold sv_holdb sv_n9 sv_n10}
+set switching {strobe pd pa_pdg ij_n1 ij_n2 sv_hold sv_holdb sv_n9 sv_n10}
 set riser_keepout {}
 set switching_keepout {}
 
@@ -596,9 +596,13 @@ row P \
     [mos $pfet 0.42 0.5 up {avdd sv_n9} {pd}] \
     [mos $pfet 0.42 1 up {sv_holdb avdd} {sv_n10}] \
     [gap 13.3] \
-    [iso [mos $pfet 0.42 2 up {pa_n1 vcm} {vcm} vcm]] \
+    [iso [mos $pfet 0.42 0.5 down {vcm pa_pdg} {pd} vcm]] \
     [gap 1.0] \
-    [iso [mos $pfet 0.42 2 up {pa_n1 pa_n2} {pa_n2} pa_n2]]
+    [iso [mos $pfet 0.42 0.5 up {vcm pa_n2} {pa_pdg} pa_n2]] \
+    [gap 1.0] \
+    [iso [mos $pfet 0.42 2 up {pa_n2 pa_n1} {pa_n2} pa_n2]] \
+    [gap 1.0] \
+    [iso [mos $pfet 0.42 2 up {pa_n1 vcm} {vcm} vcm]]
 
 # Lower row, on the input channel: injector inverter, the other half of the load mirror around its
 # fixed load (one input column), the servo device with its pd cut, the servo sense mirror.
@@ -631,6 +635,7 @@ row N \
     [mos $nfet 0.42 0.15 up {vout sv_n4} {sv_holdb}] \
     [mos $nfet 0.42 0.15 up {sv_n4 vref} {sv_hold}] \
     [mos $nfet 0.42 0.5 up {sv_n9 avss sv_hold} {pd sv_holdb}] \
+    [mos $nfet 0.42 0.5 up {avss pa_pdg} {pd}] \
     [mos $nfet 0.42 1 up {sv_holdb avss} {sv_n10}] \
     [mos $nfet 1 1 up {avss avss} {sv_n10}]
 
