@@ -615,7 +615,8 @@ row P \
 
 # NMOS IN THE DEEP N-WELL
 # Injector switches away from the input; input pair and Krummenacher pair, each common-centroid
-# between dummies, under the load's input column; cascodes, follower, Krummenacher tail and replica.
+# between dummies, under the load's input column; cascodes, follower, Krummenacher tail and replica;
+# the filter switch's pull-down at the far end, under its own riser.
 row N \
     [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe} avss] \
     [mos $nfet 0.42 0.15 up {ij_n2 vinj} {ij_n1}] \
@@ -626,7 +627,9 @@ row N \
     [mos $nfet 1 4 down {kp_n1 avss kp_n2} {vbk vbk}] \
     [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
     [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
-    [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}]
+    [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}] \
+    [gap 8.0] \
+    [mos $nfet 0.42 0.5 up {avss pa_pdg} {pd}]
 
 # Servo sense pair common-centroid between dummies, follower pair, hold switches and logic
 row N \
@@ -635,7 +638,6 @@ row N \
     [mos $nfet 0.42 0.15 up {vout sv_n4} {sv_holdb}] \
     [mos $nfet 0.42 0.15 up {sv_n4 vref} {sv_hold}] \
     [mos $nfet 0.42 0.5 up {sv_n9 avss sv_hold} {pd sv_holdb}] \
-    [mos $nfet 0.42 0.5 up {avss pa_pdg} {pd}] \
     [mos $nfet 0.42 1 up {sv_holdb avss} {sv_n10}] \
     [mos $nfet 1 1 up {avss avss} {sv_n10}]
 
@@ -702,6 +704,12 @@ dict set channel_quiet 1 {sv_vs top pa_n7 bottom ij_n2 around}
 # The dominant-pole node climbs left of the hold nets' risers and takes the bottom of the channel
 # under the top row, so that no hold net's stub or riser crosses its tracks.
 dict set riser_target pa_n7 [expr {$cs_x + 10.0}]
+
+# The filter node climbs at its pseudo-resistor's gate, away from the switch's gate (pdg)
+foreach t [row_terminals 0] {
+    lassign $t net ch x
+    if {$net eq "pa_n2" && $ch == 0} { dict set riser_target pa_n2 $x }
+}
 foreach net {sv_hold sv_holdb pd sv_n9 sv_n10} { dict set riser_target $net [expr {$cs_x + 17.0}] }
 place_mim cs [mim 17 17 sv_vs avdd] [list 1 $cs_x] [list 1 [expr {$cs_x - 7.0}]]
 lassign [bounds [dict get $mims cs capm]] a b c d
