@@ -502,7 +502,10 @@ proc wells {geo} {
     if {[llength $pbox]} {
         lassign [bounds $pbox] p1 q1 p2 q2
         lassign $well_gap g1 g2
-        rect nwell [expr {$p1 - 0.18}] [expr {$q1 - 0.18}] [expr {$p2 + 0.18}] [expr {$q2 + 0.18}]
+        # The well also covers the top channel, so that the PMOS mirrors' gate tracks there sit over
+        # avdd and follow a supply step instead of holding to the substrate.
+        set top [expr {max($q2 + 0.18, [dict get $geo chtop 0])}]
+        rect nwell [expr {$p1 - 0.18}] [expr {$q1 - 0.18}] [expr {$p2 + 0.18}] $top
         rect nwell [expr {$p1 - 0.18}] [expr {min($q1 - 0.18, $e2 - 0.5)}] $g1 [expr {$q1 - 0.18}]
         rect nwell $g2 [expr {min($q1 - 0.18, $e2 - 0.5)}] [expr {$p2 + 0.18}] [expr {$q1 - 0.18}]
         if {$q1 - 0.18 - $e2 < 4.5} { error "PMOS well [format %.2f [expr {$q1 - 0.18 - $e2}]] um from the deep n-well" }
