@@ -702,7 +702,7 @@ foreach t [row_terminals 3] {
     if {$net eq "sv_vs"} { dict set riser_target sv_vs $x }
 }
 
-dict set channel_quiet 1 {sv_vs top pa_n7 bottom ij_n2 around}
+dict set channel_quiet 1 {sv_vs top pa_n7 bottom ij_n2 around ij_n2 around}
 
 # The dominant-pole node climbs left of the hold nets' risers and takes the bottom of the channel
 # under the top row, so that no hold net's stub or riser crosses its tracks.
