@@ -620,14 +620,24 @@ row P \
 # Injector switches away from the input; input pair and Krummenacher pair, each common-centroid
 # between dummies, under the load's input column; cascodes, follower, Krummenacher tail and replica;
 # the filter switch's pull-down at the far end, under its own riser.
+# The Krummenacher replica stands in the gap under the load mirror, so that the mirror node's track
+# stays short and off the input's well gap; the gaps keep every other device where it was.
+proc width {rec} { lassign [dict get $rec ring] a b c d; return [expr {$c - $a}] }
+set replica [mos $nfet 1 4 down {avss kp_n2} {vbk}]
+set tail [mos $nfet 1 4 down {kp_n1 avss} {vbk}]
+lassign [lsort -real -index 0 [dict get $tail sd]] col1 col2
+set tail_pitch [expr {[lindex $col2 0] - [lindex $col1 0]}]
 row N \
     [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe} avss] \
     [mos $nfet 0.42 0.15 up {ij_n2 vinj} {ij_n1}] \
     [mos $nfet 0.42 0.15 up {avss ij_n2} {strobe}] \
-    [gap $input_gap] \
+    [gap 1.0] \
+    $replica \
+    [gap [expr {$input_gap - 1.0 - [width $replica] - $spacing}]] \
     [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4}] \
     [mos $nlvt 1 1 down {avdd avdd kp_n1 in kp_n1 avdd avdd} {avdd vout vref vref vout avdd}] \
-    [mos $nfet 1 4 down {kp_n1 avss kp_n2} {vbk vbk}] \
+    $tail \
+    [gap $tail_pitch] \
     [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
     [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
     [mos $nlvt 2 0.5 up {avdd vout avdd} {pa_n7 pa_n7}] \
@@ -671,6 +681,7 @@ foreach ri {1 2} {
 }
 set in_left [tcl::mathfunc::min {*}$inx]
 dict set channel_quiet 2 {in bottom}
+dict set channel_quiet 3 {vbk top}
 set well_gap [list [expr {$in_left - 3.0}] [expr {[tcl::mathfunc::max {*}$inx] + 6.0}]]
 set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
 # Analog risers keep off the input cage, Cf and Cinj, and off the preamp MIMs' plates and via
