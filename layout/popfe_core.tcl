@@ -624,8 +624,8 @@ row P \
 # stays short and off the input's well gap; the gaps keep every other device where it was.
 proc width {rec} { lassign [dict get $rec ring] a b c d; return [expr {$c - $a}] }
 set replica [mos $nfet 1 4 down {avss kp_n2} {vbk}]
-set tail [mos $nfet 1 4 down {kp_n1 avss} {vbk}]
-lassign [lsort -real -index 0 [dict get $tail sd]] col1 col2
+set krum_tail [mos $nfet 1 4 down {kp_n1 avss} {vbk}]
+lassign [lsort -real -index 0 [dict get $krum_tail sd]] col1 col2
 set tail_pitch [expr {[lindex $col2 0] - [lindex $col1 0]}]
 row N \
     [mos $nfet 0.42 0.15 up {avss ij_n1} {strobe} avss] \
@@ -636,7 +636,7 @@ row N \
     [gap [expr {$input_gap - 1.0 - [width $replica] - $spacing}]] \
     [mos $nfet 2 0.3 up {pa_n4 pa_n4 pa_n3 pa_n5 pa_n3 pa_n4 pa_n4} {pa_n4 pa_n2 in in pa_n2 pa_n4}] \
     [mos $nlvt 1 1 down {avdd avdd kp_n1 in kp_n1 avdd avdd} {avdd vout vref vref vout avdd}] \
-    $tail \
+    $krum_tail \
     [gap $tail_pitch] \
     [mos $nfet 2 0.5 up {pa_n5 pa_n7} {vbc}] \
     [mos $nfet 2 0.5 up {pa_n4 pa_n6} {vbc}] \
@@ -689,7 +689,7 @@ set stack [grid [expr {[tcl::mathfunc::max {*}$inx] + 0.8}]]
 lappend riser_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 5.4}]]
 lappend riser_keepout [list [expr {$stack + 6.0 - 3.6}] [expr {$stack + 14.5 + 4.3}] 4 7]
 lappend riser_keepout [list [expr {$stack + 6.0 - 0.9}] [expr {$stack + 6.0 + 0.9}] 2 2]
-lappend riser_keepout [list [expr {$stack + 14.5 - 0.9}] [expr {$stack + 14.5 + 0.9}] 3 3]
+lappend riser_keepout [list [expr {$stack + 14.5 - 1.5}] [expr {$stack + 14.5 + 1.5}] 3 3]
 lappend switching_keepout [list [expr {$in_left - 1.2}] [expr {$stack + 18.4}]]
 place_mim cf [mim 1.3 1.3 in vout] [list 2 $stack] [list 3 [expr {$stack + 2.35}]]
 place_mim cinj [mim 1 1 in ij_n2] [list 2 $stack] [list 1 $stack]
@@ -717,7 +717,7 @@ dict set channel_quiet 1 {sv_vs top pa_n7 bottom ij_n2 around ij_n2 around}
 
 # The dominant-pole node climbs left of the hold nets' risers and takes the bottom of the channel
 # under the top row, so that no hold net's stub or riser crosses its tracks.
-dict set riser_target pa_n7 [expr {$cs_x + 10.0}]
+dict set riser_target pa_n7 [expr {$cs_x + 4.6}]
 
 # The filter node climbs at its pseudo-resistor's gate, away from the switch's gate (pdg)
 foreach t [row_terminals 0] {
@@ -736,6 +736,29 @@ set geo [build]
 set dn [wells $geo]
 set tracky [dict get $geo tracky]
 set rowbot [dict get $geo rowbot]
+
+# Filter node under the hold risers: the track drops to met1 from just left of the dominant-pole
+# node's riser to past the hold risers, under a met2 strip on avss, so that the hold edges do not
+# reach the filter node where the risers cross it. The strip is tied to avss in channel 3.
+set yf [dict get $tracky 2,pa_n2]
+set xa 47.4
+set xb 64.6
+set riser [dict get $geo riser]
+foreach net {pa_n7 sv_n2 sv_n10 sv_hold pd sv_holdb sv_n9} {
+    set x [dict get $riser $net]
+    if {$x < $xa + 0.8 || $x > $xb - 0.8} { error "riser of $net at $x is outside the filter node's shield" }
+}
+box [um [expr {$xa + 0.16}]] [um [expr {$yf - 0.1}]] [um [expr {$xb - 0.16}]] [um [expr {$yf + 0.1}]]
+erase m2
+via1 $xa $yf
+via1 $xb $yf
+rect m1 $xa [expr {$yf - 0.115}] $xb [expr {$yf + 0.115}]
+rect m2 [expr {$xa + 0.35}] [expr {$yf - 0.3}] [expr {$xb - 0.35}] [expr {$yf + 0.3}]
+set xs 53.3
+set ya [dict get $tracky 3,avss]
+via2 $xs $yf
+rect m3 [expr {$xs - 0.15}] [expr {$ya - 0.21}] [expr {$xs + 0.15}] [expr {$yf + 0.21}]
+via2 $xs $ya
 
 # Cage: a vout met3 strip over the input track, and a met3 bar under the via stack to Cf's plate
 set yin [dict get $tracky 2,in]
@@ -756,7 +779,18 @@ label vsub c metal1
 
 set tail [expr {([dict get $rowbot 3] + [dict get $rowbot 5]) / 2.0 + 1.0}]
 put_mim $geo cvcm [expr {$stack + 6.0}] $tail
-put_mim $geo cpole [expr {$stack + 14.5}] $tail
+set pole [put_mim $geo cpole [expr {$stack + 14.5}] $tail]
+
+# Shield under the dominant-pole MIM's met4 lead where it crosses the hold tracks below its own, tied
+# to avss on the track above. It stops 1.4 um short of capm, as capm.11 requires.
+set ax [expr {$stack + 14.5}]
+set ay [dict get $tracky 3,pa_n7]
+set ya [dict get $tracky 3,avss]
+if {$ya <= $ay} { error "avss lies below the dominant-pole node in channel 3" }
+rect m3 [expr {$ax - 0.45}] [expr {[lindex $pole 3] + 1.4}] [expr {$ax + 0.45}] [expr {$ay - 0.61}]
+rect m3 [expr {$ax + 0.45}] [expr {$ay - 1.2}] [expr {$ax + 1.05}] [expr {$ay - 0.9}]
+rect m3 [expr {$ax + 0.75}] [expr {$ay - 1.2}] [expr {$ax + 1.05}] [expr {$ya + 0.21}]
+via2 [expr {$ax + 0.9}] $ya
 put_mim $geo cs $cs_x [expr {[dict get $tracky 1,sv_vs] + 10.7}]
 put_mim $geo cv $cv_x [dict get $tracky 3,vinj]
 
