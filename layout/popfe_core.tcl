@@ -778,14 +778,19 @@ box [um [expr {$d1 + 1.9}]] [um [expr {$e1 - 2.5}]] [um [expr {$d1 + 2.1}]] [um 
 label vsub c metal1
 
 set tail [expr {([dict get $rowbot 3] + [dict get $rowbot 5]) / 2.0 + 1.0}]
-put_mim $geo cvcm [expr {$stack + 6.0}] $tail
+set filter [put_mim $geo cvcm [expr {$stack + 6.0}] $tail]
 set pole [put_mim $geo cpole [expr {$stack + 14.5}] $tail]
 
-# Shield under the dominant-pole MIM's met4 lead where it crosses the hold tracks below its own, tied
-# to avss on the track above. It stops 1.4 um short of capm, as capm.11 requires.
+# Shields under the two MIMs' met4 leads where they cross the hold tracks, tied to avss in channel 3.
+# Each stops 1.4 um short of capm, as capm.11 requires. The filter MIM's lead starts in channel 2,
+# above avss, so its shield meets the avss track on the way down; the dominant-pole MIM's starts
+# below avss and reaches it by a jog beside its via.
+set ya [dict get $tracky 3,avss]
+set ax [expr {$stack + 6.0}]
+rect m3 [expr {$ax - 0.45}] [expr {[lindex $filter 3] + 1.4}] [expr {$ax + 0.45}] [expr {$yf - 0.61}]
+via2 $ax $ya
 set ax [expr {$stack + 14.5}]
 set ay [dict get $tracky 3,pa_n7]
-set ya [dict get $tracky 3,avss]
 if {$ya <= $ay} { error "avss lies below the dominant-pole node in channel 3" }
 rect m3 [expr {$ax - 0.45}] [expr {[lindex $pole 3] + 1.4}] [expr {$ax + 0.45}] [expr {$ay - 0.61}]
 rect m3 [expr {$ax + 0.45}] [expr {$ay - 1.2}] [expr {$ax + 1.05}] [expr {$ay - 0.9}]
