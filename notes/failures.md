@@ -265,6 +265,41 @@
   channel only traded avdd for the substrate (1.1 fF moved from avdd to vsub). Only length and
   neighbours count. Fix: the input takes the bottom track of its channel with an empty track above, so
   its three lower stubs are short: 7.53 fF in all, 6.98 fF now.
+- **LVS refused the core once the preamp gained its filter switch.** Cause: MRS, MGP and MGN were not
+  drawn. Fix: MGP and MRS stand in wells of their own beside the pseudo-resistors (MGP's on vcm, with
+  its gate pads down so that pd stays in the channel below; MRS's on the filter node), and MGN in the
+  deep n-well.
+- **Wake read 179 us at tt (slow, 1 nA) with MGN in the servo logic row.** Cause: pdg ran 35 um in
+  the channel under that row beside the hold track (2.07 fF to hold, 1.15 fF to the filter node), so
+  the hold edges turned MRS partly on. The same extraction with pdg's couplings removed read 31 us.
+  Fix: MGN stands at the far end of the input row under pdg's riser, and the filter node climbs at
+  its own pseudo-resistor's gate: 0 fF to hold, 0.78 fF to the filter node, 145 us.
+- **The servo output node's 3.6 fF from the hold logic was not the cause of the slow wake.** Removing
+  those couplings from a copy of the extraction read 176 us (179 us before). The hold instead ends
+  with a dip of vout (-101 to -160 e for under 1 us), and removing only the hold logic's couplings to
+  the filter node (0.35 fF) or to the dominant-pole node (0.21 fF) brought the wake to 17 to 31 us.
+  They came from the hold risers crossing the filter node's track in the input channel and from the
+  two preamp MIMs' met4 leads crossing the hold tracks. Fix: the filter node drops to met1 under an
+  avss met2 strip where the risers cross it, and avss met3 strips shield both leads down to 1.4 um
+  from capm: 0.045 fF from hold and 0.046 fF from holdb into the filter node. The wake at tt now reads
+  16.9 to 30.8 us in all four cases after a 0.5 ms power-down, but 151 us in three of the four after a
+  10 ms one (wake_long_time). Removing the last 0.16 fF from the hold logic to the filter node cures
+  the one case checked (22 us). Open.
+- **The extracted hold lasts about 150 us after pd falls, against about 55 us on the schematic.**
+  Cause: the hold timer node (servo net10) carries 23 fF of wiring, because its riser runs from the
+  top channel to the bottom row, where MDN stands among the servo tails. Not changed.
+- **The supply step return read 146 e at tt (slow, 1 nA) on the extraction, 73 e with the signal
+  nets' wiring removed.** Removing the couplings to avdd did not help (155 e without in-avdd, 173 e
+  without every Krummenacher net's avdd coupling), but removing the load mirror node's (kp_n2)
+  couplings to vsub, avss and the injector's switch node read 94 e. Cause: that node, which must
+  follow avdd, had 6 fF to the substrate from tracks in the top channel outside the well and across
+  the input's well gap, and ran 45 um in the input channel to the replica. Fix: the PMOS well covers
+  the top channel, the replica stands under the load mirror (vbk on top of its channel), and the
+  injector's switch node keeps two empty tracks each side: 109 and 113 e at tt with 1 nA (55 and 56 e
+  at 0 nA). At ss_hot the return is 288 e, spread over the load mirror (230 e with its wiring removed), the servo (196 e) and the preamp
+  (163 e); 70 e with all of them removed. Open.
+- **The return in slow mode still reads 116 e at ss_hot with 1 nA.** Not worked on this time. Open.
+
 ## popfe_disc falling trip, blanking and the floor bench
 
 - **The hysteresis could not both guard the noisy return and let hit fall on a risen baseline.** At ss
