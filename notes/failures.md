@@ -295,9 +295,9 @@
   follow avdd, had 6 fF to the substrate from tracks in the top channel outside the well and across
   the input's well gap, and ran 45 um in the input channel to the replica. Fix: the PMOS well covers
   the top channel, the replica stands under the load mirror (vbk on top of its channel), and the
-  injector's switch node keeps two empty tracks each side: 109 and 113 e at tt with 1 nA (55 and 56 e
-  at 0 nA). At ss_hot the return is 288 e, spread over the load mirror (230 e with its wiring removed), the servo (196 e) and the preamp
-  (163 e); 70 e with all of them removed. Open.
+  injector's switch node keeps two empty tracks each side: 109 and 113 e at tt with 1 nA (55 and 56
+  e at 0 nA). At ss_hot the return is 288 e, spread over the load mirror (230 e with its wiring
+  removed), the servo (196 e) and the preamp (163 e); 70 e with all of them removed. Open.
 - **The return in slow mode still reads 116 e at ss_hot with 1 nA.** Not worked on this time. Open.
 
 ## popfe_disc falling trip, blanking and the floor bench
