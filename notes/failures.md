@@ -297,8 +297,9 @@
   the top channel, the replica stands under the load mirror (vbk on top of its channel), and the
   injector's switch node keeps two empty tracks each side: 109 and 113 e at tt with 1 nA (55 and 56
   e at 0 nA). At ss_hot the return is 288 e, spread over the load mirror (230 e with its wiring
-  removed), the servo (196 e) and the preamp (163 e); 70 e with all of them removed. Open.
-- **The return in slow mode still reads 116 e at ss_hot with 1 nA.** Not worked on this time. Open.
+  removed), the servo (196 e) and the preamp (163 e), read before the shields; 70 e with all of them
+  removed. Open.
+- **The return in slow mode still reads 115 e at ss_hot with 1 nA.** Not worked on this time. Open.
 
 ## popfe_disc falling trip, blanking and the floor bench
 
