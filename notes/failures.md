@@ -205,6 +205,105 @@
   (vcm, vbc, vbs) mirror a series-pair master a few % short. Left as is: vcm 0.80 to 0.88 V and vbs
   within 9% of the table still meet their rows; the line table's vcm window moved down by 10 mV.
 
+## Core layout
+
+- **gencell returned no cell name and Magic's own commands broke.** Cause: the script defined a proc
+  named `snap`, which is a Magic command that the generators call. Fix: the grid proc is `grid`.
+- **Two input-side stubs asked for opposite track orders (no track order in channel 1).** Cause: a
+  load column of the PMOS row and a column of the Krummenacher pair, one on avdd and one on the input,
+  stood within 0.2 um of each other in both directions. Fix: the NMOS row's gap moves the input pair
+  and Krummenacher pair 1 um right; the router now orders tracks from the stubs that face each other.
+- **LVS counted the dummies as devices.** Cause: dummy fingers had their source and drain on the
+  shared column's net but the gate on a rail, so they were not shorted. Fix: each dummy's gate is on
+  the same net as its columns.
+- **LVS found every riser port open.** Cause: the port label was placed above the riser's end. Fix:
+  the label sits on the riser's top 0.3 um.
+- **The input net read 2.67 fF to vout, 1.7 fF over the wires file's estimate.** Cause: vout tracks
+  on both sides of the input track as well as the met3 strip above it. Fix: only the met3 strip over
+  the input track (joined to Cf's bottom plate) is kept: 1.03 fF.
+- **Strobe coupled 0.13 fF into the input.** Cause: the strobe track ran to its riser under the
+  input stubs of the input pair and the Krummenacher pair. Fix: the injector switches and inverter
+  stand at the left end of their rows, away from the input; the extraction now has no strobe-to-input
+  capacitance.
+- **Fast peaking read 68 ns at tt on the extracted core (limit 60).** Cause: every riser stood left
+  of the rows, so multi-channel nets ran 20 to 50 um of track to it; the dominant-pole node carried
+  39 fF of wiring beside its 4.5 x 4.5 um MIM, the mirror node 42 fF and vout 53 fF. Fix: each riser
+  stands near the middle of its own terminals, clear of the MIMs and the input cage: 19.8, 19.7 and
+  35 fF, and 52.0 ns fast at tt.
+- **Via notches in met2 where a riser's via met a stub's via on the same track.** Fix: the gap
+  between the two pads is filled.
+- **LVS refused the core once the servo and injector schematics changed.** Cause: the layout still
+  had the four W7 L7 storage devices, the W5 L5 vinj decoupling device, a one-unit sense tail and the
+  W2 L2 follower pair. Fix: CS (17 x 17 um) stands over the top row with its avdd plate down, CV
+  (10 x 10 um) left of the injector with its avss plate down, the sense tail has two units and the
+  follower pair is W0.5 L1.
+- **Wide-metal spacing failed beside CS (met3.3d).** Cause: a riser stood 0.31 um from the storage
+  plate, and met3 wider than 3 um needs 0.4 um. Fix: risers keep 2.6 um from CS's capm edge.
+- **Digital nets coupled 2.5 fF into vs.** Cause: vs's riser took the median of its terminals, fell in
+  the input keepout and was pushed to the right edge, so vs ran 38 um along the hold logic's tracks
+  (hold, holdb, pd and the pd delay). Fix: vs's riser stands at the follower pair's gate and vs takes
+  the top track of its channel with an empty track below: 0.18 fF from full-swing nets.
+- **The dominant-pole node took 3.4 fF from the hold logic.** Cause: its riser stood 1.5 um from the
+  hold risers and its track ran beside theirs. Fix: its riser stands 5 um right of them and its track
+  has empty tracks on both sides: 1.7 fF.
+- **The train's return doubled on the extracted core (67 e at tt, slow mode, against 26 e on the
+  schematic).** Cause: the Krummenacher tail's riser was pushed 20 um left by the input keepout,
+  which left 13 fF of wiring on the pair's tail node. The tail then lagged vout on the return, so vout
+  undershot by 660 e (97 e on the schematic) and was still 49 e low at the next hit. Fix: analog risers
+  may stand right of Cf, outside the preamp MIMs' plates and vias, and the tail's riser now stands
+  beside its own terminals: 7.3 fF, an undershoot of 412 e, and a return of 13 e.
+- **The return still read 107 e at ss_hot in slow mode (32 e on the schematic).** Cause: the 7.3 fF
+  left on the Krummenacher tail; the same extraction with the tail's wiring removed read 36 e, and
+  with the load mirror's or the dominant-pole node's wiring removed 90 and 96 e. Fix: the tail device
+  stands beside its pair with its drains up, so the tail node stays in the input channel with no
+  riser: 4.8 fF and 69 e. The rest (115 e at ss_hot, slow, 1 nA) is open.
+- **Wake read 154 us at tt on the extracted core (13 to 25 us on the schematic).** Cause: when the
+  servo's hold ends, about 150 us after pd falls, hold and holdb kicked the dominant-pole node through
+  1.7 fF of crossings of their risers and stubs over its tracks, and vout dipped by 355 e for 1 us.
+  Fix: that node's riser stands left of the hold risers and it takes the bottom track of the channel
+  under the top row: 0.41 fF, and 18 us in slow mode at 0 nA. The other three cases still fail (178
+  to 248 us), with the servo's output node (net2) taking 3.7 fF from the hold logic before it is
+  joined to vs.
+- **Moving the input net off the PMOS well did not lower its total.** Cause: the well under the input
+  channel only traded avdd for the substrate (1.1 fF moved from avdd to vsub). Only length and
+  neighbours count. Fix: the input takes the bottom track of its channel with an empty track above, so
+  its three lower stubs are short: 7.53 fF in all, 6.98 fF now.
+- **LVS refused the core once the preamp gained its filter switch.** Cause: MRS, MGP and MGN were not
+  drawn. Fix: MGP and MRS stand in wells of their own beside the pseudo-resistors (MGP's on vcm, with
+  its gate pads down so that pd stays in the channel below; MRS's on the filter node), and MGN in the
+  deep n-well.
+- **Wake read 179 us at tt (slow, 1 nA) with MGN in the servo logic row.** Cause: pdg ran 35 um in
+  the channel under that row beside the hold track (2.07 fF to hold, 1.15 fF to the filter node), so
+  the hold edges turned MRS partly on. The same extraction with pdg's couplings removed read 31 us.
+  Fix: MGN stands at the far end of the input row under pdg's riser, and the filter node climbs at
+  its own pseudo-resistor's gate: 0 fF to hold, 0.78 fF to the filter node, 145 us.
+- **The servo output node's 3.6 fF from the hold logic was not the cause of the slow wake.** Removing
+  those couplings from a copy of the extraction read 176 us (179 us before). The hold instead ends
+  with a dip of vout (-101 to -160 e for under 1 us), and removing only the hold logic's couplings to
+  the filter node (0.35 fF) or to the dominant-pole node (0.21 fF) brought the wake to 17 to 31 us.
+  They came from the hold risers crossing the filter node's track in the input channel and from the
+  two preamp MIMs' met4 leads crossing the hold tracks. Fix: the filter node drops to met1 under an
+  avss met2 strip where the risers cross it, and avss met3 strips shield both leads down to 1.4 um
+  from capm: 0.045 fF from hold and 0.046 fF from holdb into the filter node. The wake at tt now reads
+  16.9 to 30.8 us in all four cases after a 0.5 ms power-down, but 151 us in three of the four after a
+  10 ms one (wake_long_time). Removing the last 0.16 fF from the hold logic to the filter node cures
+  the one case checked (22 us). Open.
+- **The extracted hold lasts about 150 us after pd falls, against about 55 us on the schematic.**
+  Cause: the hold timer node (servo net10) carries 23 fF of wiring, because its riser runs from the
+  top channel to the bottom row, where MDN stands among the servo tails. Not changed.
+- **The supply step return read 146 e at tt (slow, 1 nA) on the extraction, 73 e with the signal
+  nets' wiring removed.** Removing the couplings to avdd did not help (155 e without in-avdd, 173 e
+  without every Krummenacher net's avdd coupling), but removing the load mirror node's (kp_n2)
+  couplings to vsub, avss and the injector's switch node read 94 e. Cause: that node, which must
+  follow avdd, had 6 fF to the substrate from tracks in the top channel outside the well and across
+  the input's well gap, and ran 45 um in the input channel to the replica. Fix: the PMOS well covers
+  the top channel, the replica stands under the load mirror (vbk on top of its channel), and the
+  injector's switch node keeps two empty tracks each side: 109 and 113 e at tt with 1 nA (55 and 56
+  e at 0 nA). At ss_hot the return is 288 e, spread over the load mirror (230 e with its wiring
+  removed), the servo (196 e) and the preamp (163 e), read before the shields; 70 e with all of them
+  removed. Open.
+- **The return in slow mode still reads 115 e at ss_hot with 1 nA.** Not worked on this time. Open.
+
 ## popfe_disc falling trip, blanking and the floor bench
 
 - **The hysteresis could not both guard the noisy return and let hit fall on a risen baseline.** At ss
