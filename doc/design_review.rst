@@ -6,9 +6,11 @@ first circuit was diagnosed in scratch runs (D1 to D5), the amended plan was rea
 and the channel on the schematic was run against cases of its own (C1 to C6) and read once more (C7
 to C10).
 The table gives each failing case, its severity, the fix, the run that covers it and its state. Runs
-named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files),
-from the make check run on a clean clone unless the row says otherwise; an open row stands in
-signoff/pending with its figure.
+named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files).
+The figures of rows R1 to D10 (S1 and S3 aside) come from the clean-clone make check run made before
+the changes of C1 to C4 (servo storage on avdd, vinj decoupling, vcm filter switch, discriminator
+falling trip); the figures of S1, S3 and C1 to C10 come from the signoff run after them, with the
+wires files generated from the extracted core. An open row stands in signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -100,7 +102,7 @@ signoff/pending with its figure.
      - High
      - Falling-side hysteresis in popfe_disc, kept below the lowest 1000 e threshold height; a
        train run with seeded series noise at the pad, sized to the .noise estimate.
-     - floor (re-crossing margin 6.6 to 10.4 sigma of vout's noise, row disc_hyst, every corner);
+     - floor (re-crossing margin 6.3 to 9.7 sigma of vout's noise, row disc_hyst, every corner);
        train_noisy (every corner, both modes): 0 errors, with vout's rms noise sized from .noise
        (1.84 to 2.79 mV).
      - Met
@@ -116,8 +118,9 @@ signoff/pending with its figure.
      - Medium
      - The loop and servo benches instantiate the leaves with their wires files, to be updated from
        the extraction.
-     - loop and servo (wires files in place); extraction not done (layout not drawn).
-     - Schematic covered
+     - loop and servo with the wires files generated from the extracted core: pm_fast 67.3 deg,
+       pm_slow 69.6 deg at worst.
+     - Met
    * - D1
      - The Krummenacher pair's own capacitance cancels Cf and the loop oscillates (pm -71 to +3
        deg).
@@ -197,7 +200,7 @@ signoff/pending with its figure.
        pair cut to W0.5 L1 so that vs follows avdd to within 2%. The step bench also found vinj's
        decoupling on avdd injecting about 900 e through Cinj: it is now a 10 x 10 um MIM to avss.
      - step (50 mV steps midway between hits of the train and back, every corner, both modes, 0 and
-       1 nA): rows supply_step (0 errors) and supply_step_return (87.4 e at worst, ss_hot slow 1 nA).
+       1 nA): rows supply_step (0 errors) and supply_step_return (88.7 e at worst, ss_hot slow 1 nA).
      - Met on the schematic
    * - C2
      - The falling trip (vth less 10.8 to 12.4 mV) sits 1.5 mV above the baseline at ss in slow
@@ -208,8 +211,8 @@ signoff/pending with its figure.
        noise sigmas, with the limit set at the least reading of the former design (5.4 sigma). A
        blanking after each fall was tried and removed, because its capacitor kicked vout at hit's
        rising edge.
-     - floor (every corner, both modes): disc_floor 109 to 289 e against 400 e; disc_hyst 6.6 to
-       10.4 sigma. train_noisy now runs at every corner in both modes: 0 errors.
+     - floor (every corner, both modes): disc_floor 117 to 289 e against 400 e; disc_hyst 6.3 to
+       9.7 sigma. train_noisy now runs at every corner in both modes: 0 errors.
      - Met on the schematic
    * - C3
      - A 0 to 1 nA leakage step is absorbed over milliseconds, and hits are lost meanwhile.
@@ -217,8 +220,8 @@ signoff/pending with its figure.
      - The servo's crossover at 1 nA raised from about 200 Hz to about 1 kHz (storage 1.6 to 0.6 pF,
        sense tail doubled); faster is barred by C7.
      - leakstep (1 nA in at 20 us and out at 1.62 ms, a 4000 e hit every 100 us, every corner, both
-       modes): row leak_step_recover at most 1500 us; 406 to 601 us after the step up, 810 to 1161
-       us after the step down, 2 to 4 hits lost. `make leakstep-train` runs it under the whole train
+       modes): row leak_step_recover at most 1500 us; 819 to 1187 us, the slower of the two steps
+       (the step down) in every run; 2 to 4 hits lost after the step up. `make leakstep-train` runs it under the whole train
        (notes/leakstep-train.md).
      - Met on the schematic (the recovery is bounded, not well under a millisecond)
    * - C4
@@ -227,7 +230,7 @@ signoff/pending with its figure.
      - Medium
      - pd shorts the vcm filter through a PMOS switch whose well sits on the filter and whose gate
        idles at vcm; the power-up bench holds pd for 20 us as the supply comes up.
-     - wake (every corner, both modes, 0 and 1 nA): row powerup_time at most 20 ms; 2.6 to 7.8 ms.
+     - wake (every corner, both modes, 0 and 1 nA): row powerup_time at most 20 ms; 3.3 to 7.8 ms.
      - Met on the schematic
    * - C5
      - Hit length grows with charge (0.85 to 0.95 us at 4000 e, 11 us at 50 000 e): the dead time.
@@ -246,14 +249,14 @@ signoff/pending with its figure.
        low.
      - Medium
      - The servo's speed-up stops with its time constant above 150 us at 1 nA.
-     - train (every corner): return_fast 71.2 e, return_slow 72.8 e at worst (ff_cold, 1 nA). Under
+     - train (every corner): return_fast 71.4 e, return_slow 73.7 e at worst (ff_hot, 1 nA). Under
        the whole train the baseline settles about 810 e low (notes/leakstep-train.md).
      - Met on the schematic
    * - C8
      - The held storage drifts in a long pd, and the counter cannot see a wake.
      - Medium
      - Storage held by a follower in pd; wake rows at 0.5 ms and, at ff_hot, 1 ms of pd.
-     - wake: wake_time 12 to 29 us (0.5 ms pd); wake_long_time 14 to 25 us (1 ms pd, ff_hot). A
+     - wake: wake_time 12 to 32 us (0.5 ms pd); wake_long_time 14 to 28 us (1 ms pd, ff_hot). A
        2 ms pd reads 114 to 173 us at 1 nA, mostly ngspice's gmin on the hold switch (a scratch run
        with gmin at 1 fS woke in 26 us after 10 ms). The counter's hold-off waits for popfe_occ.
      - Met on the schematic; counter open
@@ -261,9 +264,12 @@ signoff/pending with its figure.
      - The vout cage adds the input wire to Cf, and enc_slow has about 2 fF to spare.
      - Medium
      - Input net short and on the bottom of its channel between empty tracks, off the PMOS well.
-     - Extraction of the drawn core (signoff/popfe_core.toml): see the README for the extracted
-       figures and the state of the layout.
-     - See README
+     - Extraction of the drawn core (signoff/popfe_core.toml, DRC and LVS clean): input to vout
+       1.07 fF, input to the rest of the core 6 fF; with the extracted core in the channel (scratch
+       run) enc_slow reads 91.6 e at ss_hot, but return_slow, supply_step_return, wake_time and
+       wake_long_time are missed (README). The channel's rows run on the leaves with the wires files
+       generated from the extraction: enc_slow 93.3 e.
+     - Open (layout-core pending)
    * - C10
      - The model row cannot catch a circuit fault.
      - Medium
