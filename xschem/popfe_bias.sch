@@ -50,11 +50,11 @@ T {input-device copy W1 L0.3,} 3280 980 0 0 0.2 0.2 {}
 T {follower from vcm: 12.5 nA} 3280 996 0 0 0.2 0.2 {}
 T {tail replica sink} 3680 980 0 0 0.2 0.2 {}
 T {37.5 nA} 3680 996 0 0 0.2 0.2 {}
-T {vinj followers: lvt W2 L4, W2 L2} 4520 190 0 0 0.2 0.2 {}
+T {vinj followers: lvt W2 L4, W1.4 L2} 4520 190 0 0 0.2 0.2 {}
 T {12.5 nA each} 4520 206 0 0 0.2 0.2 {}
 T {vinj is vref plus one svt diode less two lvt gate-source voltages, all in weak} 4520 240 0 0 0.2 0.2 {}
 T {inversion. The svt pair falls with temperature as fast as the lvt pair, so vinj} 4520 256 0 0 0.2 0.2 {}
-T {holds 0.24 to 0.26 V; the lvt pair moves more with process, so vinj sits lowest} 4520 272 0 0 0.2 0.2 {}
+T {holds 0.23 to 0.25 V; the lvt pair moves more with process, so vinj sits lowest} 4520 272 0 0 0.2 0.2 {}
 T {at the ss corners, where the MIM capacitors are largest.} 4520 288 0 0 0.2 0.2 {}
 T {sinks: 12.5 nA each} 4520 600 0 0 0.2 0.2 {}
 T {DECODE} -160 1500 0 0 0.4 0.4 {}
@@ -168,7 +168,7 @@ C {sky130_fd_pr/nfet3_01v8.sym} 3550 1000 0 0 {name=MTvbc L=4 W=1 body=avss nf=1
 C {lab_pin.sym} 3510 1000 0 0 {name=l9 sig_type=std_logic lab=iref}
 C {iopin.sym} 3850 200 0 0 {name=p7 lab=vbc}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4250 200 0 0 {name=MJ1 L=4 W=2 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4450 300 0 0 {name=MJ2 L=2 W=2 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4450 300 0 0 {name=MJ2 L=2 W=1.4 body=avss nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4210 200 0 0 {name=l10 sig_type=std_logic lab=vinj_ref}
 C {sky130_fd_pr/nfet3_01v8.sym} 4250 620 0 0 {name=MTinj1 L=4 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet3_01v8.sym} 4450 620 0 0 {name=MTinj2 L=4 W=1 body=avss nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

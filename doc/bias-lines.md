@@ -24,7 +24,7 @@ high at ff_hot and low at ss_cold.
 | vcm | 0.84 V | 0.80 to 0.88 V, at most 0.90 V at every corner | preamp (+) input, through its low-pass |
 | vbc | 1.02 V | 0.97 to 1.08 V (at most 1.13 V at ss_cold), 65 mV or more above the input device's saturation edge | preamp NMOS cascodes (W=2 L=0.5 over a W=4 L=0.3 nf=2 input device) |
 | vref | 0.47 V | 0.41 to 0.52 V | Krummenacher pair and servo, the output's DC reference |
-| vinj | 0.25 V | 0.235 to 0.265 V, lowest at the ss corners | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
+| vinj | 0.24 V | 0.226 to 0.253 V, lowest at the ss corners | far plate of Cinj (1 x 1 um cap_mim_m3_1), 4000 e |
 
 vcm follows the NMOS threshold: it is highest at the ss corners and lowest at the ff corners, where
 the preamp's input device needs the least headroom. vbc is made from vcm through a replica of the
@@ -33,7 +33,7 @@ the corners. The margin is larger in slow mode, where the input devices run at a
 
 vref is a W5 L6 nfet_01v8 diode at 37.5 nA, in weak inversion, so it falls with temperature (0.51 V
 at ss_cold, 0.42 V at ff_hot). vinj is taken from the same branch: a W2 L4 nfet_01v8 diode stacked on
-the vref diode gives vinj_ref, and two low-Vt followers at 12.5 nA each (W2 L4, then W2 L2) bring it
+the vref diode gives vinj_ref, and two low-Vt followers at 12.5 nA each (W2 L4, then W1.4 L2) bring it
 down to vinj. The two standard-Vt diodes and the two low-Vt gate-source voltages all sit in weak
 inversion and fall with temperature at nearly the same rate, so vinj holds within 2 mV from 0 to 70 C
 at each process corner. The low-Vt devices move more with process than the diodes, so vinj is about

@@ -344,3 +344,8 @@
   discriminator kept from firing). Fix: the blanking after hit falls (MXA with CC, MBS, MBP, MBU) is
   gone; it had moved the re-crossing margin by 0.1 sigma. Peaking is 30 to 36 ns again, the margin
   6.6 sigma at worst, and the blanking through the wake stays.
+- **The strobe's charge read 5616 to 5689 e at the crossings of ff with the high passives.** Cause:
+  vinj is lowest at the ss corners to offset their high MIM corner, so ff with high caps adds both
+  highs; once the wires files came from the extraction the strobe charge rose by about 200 e at every
+  corner. Fix: the second vinj follower narrowed from W2 to W1.4, which lowers vinj by about 11 mV:
+  2778 to 5475 e over the crossings, 3076 to 4946 e over the corners.
