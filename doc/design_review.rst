@@ -183,7 +183,8 @@ wires files generated from the extracted core. An open row stands in signoff/pen
      - Low
      - Window 2700 to 5500 e; vinj made flat over temperature and lowest at the ss corners, where
        Cinj is largest.
-     - strobe: 2964 to 4993 e over the corners.
+     - strobe: 3076 to 4946 e over the corners after vinj was lowered by 11 mV for the crossings
+       (2778 to 5475 e there).
      - Met
    * - D10
      - The servo's margin is only three sigma of the pair's offset.

@@ -47,7 +47,7 @@ and divided by the charge gain of a 300 e pad pulse in the same run.
 | recovery from a 1 nA leakage step, up or down | project row, 1500 us | 819 to 1187 us (slowest after the step down) | leakstep |
 | lowest threshold at which hit still falls after a 4000 e hit | project row, 400 e | 289 e (ss_hot, slow) | floor |
 | re-crossing margin after hit falls, in sigmas of vout's noise | project row, 5.4 | 6.3 | floor |
-| strobe: hits on assertion / on release / injected charge | project rows | 1 / 0 / 3210 to 5198 e | strobe |
+| strobe: hits on assertion / on release / injected charge | project rows | 1 / 0 / 3076 to 4946 e | strobe |
 | wake after 0.5 ms of pd, 0 and 1 nA | project row, 100 us | 32.2 us, no hit once awake | wake |
 | wake after 1 ms of pd at ff_hot | project row, 100 us | 27.9 us | wake |
 | power-up from 0 V, pd held for 20 us | project row, 20 ms | 3.3 to 7.8 ms | wake |
@@ -87,9 +87,9 @@ Krummenacher load mirror and the servo's small mirrors are not common-centroid, 
 are not caged.
 
 The crossings of the corners (ss cold at 1.98 V, ff hot at 1.62 V, and each process with the other
-passive corner) are run by `make crossings` outside CI; notes/crossings.md has every case. In the
-last run 116 of 120 cases met their rows; the strobe's injected charge reads 5616 to 5689 e at ff with
-the high passives, over its 5500 e limit, and stays listed in signoff/pending. Under a sustained 500 kHz train of 4000 e hits the servo takes the train's mean current
+passive corner) are run by `make crossings` outside CI; notes/crossings.md has every case.
+In the last run every one of its 120 cases met its rows; the closest is the strobe's injected charge,
+2778 to 5475 e against 2700 to 5500 e, after vinj was lowered by 11 mV for it. Under a sustained 500 kHz train of 4000 e hits the servo takes the train's mean current
 for leakage and the baseline settles about 810 e low (notes/leakstep-train.md, `make leakstep-train`).
 
 ## Tools this project needs

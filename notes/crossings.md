@@ -7,7 +7,7 @@ supply, temperature and passive corners of the locked limits, and each case is h
 limits of the configuration's rows that name the bench's figures. A case that did not run or
 printed no figure is listed as such and never counts as met.
 
-The last run took 156 s with `signoff sim -j 8`.
+The last run took 243 s with `signoff sim -j 4`.
 
 ## Crossings
 
@@ -26,8 +26,8 @@ The last run took 156 s with `signoff sim -j 8`.
 |---|---|---|---|---|---|---|
 | ss_cold_high_vdd | disc | slow | ss, 0 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
 | ss_cold_high_vdd | disc | fast | ss, 0 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
-| ss_cold_high_vdd | bias | slow | ss, 0 C, 1.98 V, res and cap high | vcm_v 0.8794 V, vbc_margin_v 0.08779 V, vbc_v 1.05 V, vref_v 0.5121 V, vinj_v 0.2464 V, settle_us 3.114 us, vbn_err_pct 0.6689 %, vbf_err_pct 4.058 %, vbd_err_pct 2.632 %, vbk_err_pct 4.993 %, vbs_err_pct 6.543 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ss_cold_high_vdd | bias | fast | ss, 0 C, 1.98 V, res and cap high | vcm_v 0.8794 V, vbc_margin_v 0.07651 V, vbc_v 1.05 V, vref_v 0.5121 V, vinj_v 0.2464 V, settle_us 3.182 us, vbn_err_pct 2.429 %, vbf_err_pct 2.401 %, vbd_err_pct 2.334 %, vbk_err_pct 4.992 %, vbs_err_pct 6.543 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_cold_high_vdd | bias | slow | ss, 0 C, 1.98 V, res and cap high | vcm_v 0.8794 V, vbc_margin_v 0.08779 V, vbc_v 1.05 V, vref_v 0.5121 V, vinj_v 0.235 V, settle_us 3.114 us, vbn_err_pct 0.6689 %, vbf_err_pct 4.058 %, vbd_err_pct 2.632 %, vbk_err_pct 4.993 %, vbs_err_pct 6.543 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_cold_high_vdd | bias | fast | ss, 0 C, 1.98 V, res and cap high | vcm_v 0.8794 V, vbc_margin_v 0.07651 V, vbc_v 1.05 V, vref_v 0.5121 V, vinj_v 0.235 V, settle_us 3.182 us, vbn_err_pct 2.429 %, vbf_err_pct 2.401 %, vbd_err_pct 2.334 %, vbk_err_pct 4.992 %, vbs_err_pct 6.543 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ss_cold_high_vdd | loop | fast | ss, 0 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 67.81 deg | pm_fast at least 55 deg | met |
 | ss_cold_high_vdd | loop | fast | ss, 0 C, 1.98 V, res and cap high, cdet 5e-14 | pm_deg 85.66 deg | pm_fast at least 55 deg | met |
 | ss_cold_high_vdd | loop | slow | ss, 0 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 70.34 deg | pm_slow at least 55 deg | met |
@@ -38,16 +38,16 @@ The last run took 156 s with `signoff sim -j 8`.
 | ss_cold_high_vdd | servo | fast | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | pm_deg 83.29 deg | pm_servo at least 55 deg | met |
 | ss_cold_high_vdd | servo | slow | ss, 0 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.4119 nA | servo_range at least 0.1 nA | met |
 | ss_cold_high_vdd | servo | fast | ss, 0 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.4114 nA | servo_range at least 0.1 nA | met |
-| ss_cold_high_vdd | strobe | slow | ss, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5321 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_cold_high_vdd | strobe | fast | ss, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5363 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_cold_high_vdd | train | fast | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 21.46 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
-| ss_cold_high_vdd | train | fast | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 63.3 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
-| ss_cold_high_vdd | train | slow | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 24.45 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ss_cold_high_vdd | train | slow | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 67.61 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ss_cold_high_vdd | strobe | slow | ss, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5076 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_cold_high_vdd | strobe | fast | ss, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5109 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_cold_high_vdd | train | fast | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 21.44 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
+| ss_cold_high_vdd | train | fast | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 63.28 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
+| ss_cold_high_vdd | train | slow | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 24.42 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
+| ss_cold_high_vdd | train | slow | ss, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 67.59 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 | ff_hot_low_vdd | disc | slow | ff, 70 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
 | ff_hot_low_vdd | disc | fast | ff, 70 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
-| ff_hot_low_vdd | bias | slow | ff, 70 C, 1.62 V, res and cap low | vcm_v 0.796 V, vbc_margin_v 0.09167 V, vbc_v 0.9907 V, vref_v 0.415 V, vinj_v 0.2546 V, settle_us 3.531 us, vbn_err_pct 1.19 %, vbf_err_pct 4.552 %, vbd_err_pct 3.01 %, vbk_err_pct 4.903 %, vbs_err_pct 5.061 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ff_hot_low_vdd | bias | fast | ff, 70 C, 1.62 V, res and cap low | vcm_v 0.796 V, vbc_margin_v 0.08047 V, vbc_v 0.9907 V, vref_v 0.415 V, vinj_v 0.2546 V, settle_us 3.632 us, vbn_err_pct 2.517 %, vbf_err_pct 2.479 %, vbd_err_pct 2.397 %, vbk_err_pct 4.9 %, vbs_err_pct 5.061 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_hot_low_vdd | bias | slow | ff, 70 C, 1.62 V, res and cap low | vcm_v 0.796 V, vbc_margin_v 0.09167 V, vbc_v 0.9907 V, vref_v 0.415 V, vinj_v 0.2438 V, settle_us 3.531 us, vbn_err_pct 1.19 %, vbf_err_pct 4.552 %, vbd_err_pct 3.01 %, vbk_err_pct 4.903 %, vbs_err_pct 5.061 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_hot_low_vdd | bias | fast | ff, 70 C, 1.62 V, res and cap low | vcm_v 0.796 V, vbc_margin_v 0.08047 V, vbc_v 0.9907 V, vref_v 0.415 V, vinj_v 0.2438 V, settle_us 3.632 us, vbn_err_pct 2.517 %, vbf_err_pct 2.479 %, vbd_err_pct 2.397 %, vbk_err_pct 4.9 %, vbs_err_pct 5.061 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ff_hot_low_vdd | loop | fast | ff, 70 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 68.7 deg | pm_fast at least 55 deg | met |
 | ff_hot_low_vdd | loop | fast | ff, 70 C, 1.62 V, res and cap low, cdet 5e-14 | pm_deg 89.08 deg | pm_fast at least 55 deg | met |
 | ff_hot_low_vdd | loop | slow | ff, 70 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 70.62 deg | pm_slow at least 55 deg | met |
@@ -58,16 +58,16 @@ The last run took 156 s with `signoff sim -j 8`.
 | ff_hot_low_vdd | servo | fast | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | pm_deg 80.87 deg | pm_servo at least 55 deg | met |
 | ff_hot_low_vdd | servo | slow | ff, 70 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.519 nA | servo_range at least 0.1 nA | met |
 | ff_hot_low_vdd | servo | fast | ff, 70 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.5183 nA | servo_range at least 0.1 nA | met |
-| ff_hot_low_vdd | strobe | slow | ff, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 3146 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ff_hot_low_vdd | strobe | fast | ff, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 3136 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_hot_low_vdd | strobe | slow | ff, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 3010 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_hot_low_vdd | strobe | fast | ff, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 3001 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
 | ff_hot_low_vdd | train | fast | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 30.64 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
 | ff_hot_low_vdd | train | fast | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 74.78 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
 | ff_hot_low_vdd | train | slow | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 31.78 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ff_hot_low_vdd | train | slow | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 77.96 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ff_hot_low_vdd | train | slow | ff, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 77.95 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 | ss_hot_low_rc | disc | slow | ss, 70 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
 | ss_hot_low_rc | disc | fast | ss, 70 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
-| ss_hot_low_rc | bias | slow | ss, 70 C, 1.62 V, res and cap low | vcm_v 0.8766 V, vbc_margin_v 0.0919 V, vbc_v 1.075 V, vref_v 0.446 V, vinj_v 0.2387 V, settle_us 3.581 us, vbn_err_pct 0.4584 %, vbf_err_pct 2.861 %, vbd_err_pct 1.376 %, vbk_err_pct 3.394 %, vbs_err_pct 6.205 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ss_hot_low_rc | bias | fast | ss, 70 C, 1.62 V, res and cap low | vcm_v 0.8766 V, vbc_margin_v 0.07979 V, vbc_v 1.075 V, vref_v 0.446 V, vinj_v 0.2387 V, settle_us 3.715 us, vbn_err_pct 0.972 %, vbf_err_pct 0.9347 %, vbd_err_pct 0.8528 %, vbk_err_pct 3.39 %, vbs_err_pct 6.205 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_hot_low_rc | bias | slow | ss, 70 C, 1.62 V, res and cap low | vcm_v 0.8766 V, vbc_margin_v 0.0919 V, vbc_v 1.075 V, vref_v 0.446 V, vinj_v 0.2261 V, settle_us 3.581 us, vbn_err_pct 0.4584 %, vbf_err_pct 2.861 %, vbd_err_pct 1.376 %, vbk_err_pct 3.394 %, vbs_err_pct 6.205 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_hot_low_rc | bias | fast | ss, 70 C, 1.62 V, res and cap low | vcm_v 0.8766 V, vbc_margin_v 0.07979 V, vbc_v 1.075 V, vref_v 0.446 V, vinj_v 0.2261 V, settle_us 3.715 us, vbn_err_pct 0.972 %, vbf_err_pct 0.9347 %, vbd_err_pct 0.8528 %, vbk_err_pct 3.39 %, vbs_err_pct 6.205 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ss_hot_low_rc | loop | fast | ss, 70 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 69.51 deg | pm_fast at least 55 deg | met |
 | ss_hot_low_rc | loop | fast | ss, 70 C, 1.62 V, res and cap low, cdet 5e-14 | pm_deg 90.68 deg | pm_fast at least 55 deg | met |
 | ss_hot_low_rc | loop | slow | ss, 70 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 71.68 deg | pm_slow at least 55 deg | met |
@@ -78,18 +78,18 @@ The last run took 156 s with `signoff sim -j 8`.
 | ss_hot_low_rc | servo | fast | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | pm_deg 80.74 deg | pm_servo at least 55 deg | met |
 | ss_hot_low_rc | servo | slow | ss, 70 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.5306 nA | servo_range at least 0.1 nA | met |
 | ss_hot_low_rc | servo | fast | ss, 70 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.5302 nA | servo_range at least 0.1 nA | met |
-| ss_hot_low_rc | strobe | slow | ss, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2939 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_hot_low_rc | strobe | fast | ss, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2934 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_hot_low_rc | train | fast | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 32.96 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
+| ss_hot_low_rc | strobe | slow | ss, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2778 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_hot_low_rc | strobe | fast | ss, 70 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2781 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_hot_low_rc | train | fast | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 32.92 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
 | ss_hot_low_rc | train | fast | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 79.71 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
-| ss_hot_low_rc | train | slow | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 33.52 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ss_hot_low_rc | train | slow | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 82.6 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ss_hot_low_rc | train | slow | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 33.51 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
+| ss_hot_low_rc | train | slow | ss, 70 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 82.59 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 | ss_cold_low_rc | disc | slow | ss, 0 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
 | ss_cold_low_rc | disc | fast | ss, 0 C, 1.62 V, res and cap low | errors 0 hits | disc_errors at most 0 hits | met |
-| ss_cold_low_rc | bias | slow | ss, 0 C, 1.62 V, res and cap low | vcm_v 0.8738 V, vbc_margin_v 0.07849 V, vbc_v 1.036 V, vref_v 0.5109 V, vinj_v 0.2403 V, settle_us 3.206 us, vbn_err_pct 4.473 %, vbf_err_pct 1.263 %, vbd_err_pct 2.623 %, vbk_err_pct 0.3668 %, vbs_err_pct 8.887 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ss_cold_low_rc | bias | fast | ss, 0 C, 1.62 V, res and cap low | vcm_v 0.8738 V, vbc_margin_v 0.06725 V, vbc_v 1.036 V, vref_v 0.5109 V, vinj_v 0.2403 V, settle_us 3.281 us, vbn_err_pct 2.832 %, vbf_err_pct 2.861 %, vbd_err_pct 2.928 %, vbk_err_pct 0.3689 %, vbs_err_pct 8.887 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_cold_low_rc | bias | slow | ss, 0 C, 1.62 V, res and cap low | vcm_v 0.8738 V, vbc_margin_v 0.07849 V, vbc_v 1.036 V, vref_v 0.5109 V, vinj_v 0.2286 V, settle_us 3.206 us, vbn_err_pct 4.473 %, vbf_err_pct 1.263 %, vbd_err_pct 2.623 %, vbk_err_pct 0.3668 %, vbs_err_pct 8.887 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ss_cold_low_rc | bias | fast | ss, 0 C, 1.62 V, res and cap low | vcm_v 0.8738 V, vbc_margin_v 0.06725 V, vbc_v 1.036 V, vref_v 0.5109 V, vinj_v 0.2286 V, settle_us 3.281 us, vbn_err_pct 2.832 %, vbf_err_pct 2.861 %, vbd_err_pct 2.928 %, vbk_err_pct 0.3689 %, vbs_err_pct 8.887 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ss_cold_low_rc | loop | fast | ss, 0 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 71.31 deg | pm_fast at least 55 deg | met |
-| ss_cold_low_rc | loop | fast | ss, 0 C, 1.62 V, res and cap low, cdet 5e-14 | pm_deg 92.5 deg | pm_fast at least 55 deg | met |
+| ss_cold_low_rc | loop | fast | ss, 0 C, 1.62 V, res and cap low, cdet 5e-14 | pm_deg 92.49 deg | pm_fast at least 55 deg | met |
 | ss_cold_low_rc | loop | slow | ss, 0 C, 1.62 V, res and cap low, cdet 5e-15 | pm_deg 73 deg | pm_slow at least 55 deg | met |
 | ss_cold_low_rc | loop | slow | ss, 0 C, 1.62 V, res and cap low, cdet 5e-14 | pm_deg 84.14 deg | pm_slow at least 55 deg | met |
 | ss_cold_low_rc | servo | slow | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | pm_deg 87.28 deg | pm_servo at least 55 deg | met |
@@ -98,16 +98,16 @@ The last run took 156 s with `signoff sim -j 8`.
 | ss_cold_low_rc | servo | fast | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | pm_deg 80.67 deg | pm_servo at least 55 deg | met |
 | ss_cold_low_rc | servo | slow | ss, 0 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.4827 nA | servo_range at least 0.1 nA | met |
 | ss_cold_low_rc | servo | fast | ss, 0 C, 1.62 V, res and cap low, ileak 0 | servo_na 0.4825 nA | servo_range at least 0.1 nA | met |
-| ss_cold_low_rc | strobe | slow | ss, 0 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2954 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_cold_low_rc | strobe | fast | ss, 0 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2966 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
-| ss_cold_low_rc | train | fast | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 29.86 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
-| ss_cold_low_rc | train | fast | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 69.8 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
-| ss_cold_low_rc | train | slow | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 30.51 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ss_cold_low_rc | train | slow | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 71.99 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ss_cold_low_rc | strobe | slow | ss, 0 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2803 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_cold_low_rc | strobe | fast | ss, 0 C, 1.62 V, res and cap low | hits_assert 1 hits, hits_release 0 hits, charge_e 2824 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ss_cold_low_rc | train | fast | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 29.85 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
+| ss_cold_low_rc | train | fast | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 69.79 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
+| ss_cold_low_rc | train | slow | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 0 | return_e 30.5 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
+| ss_cold_low_rc | train | slow | ss, 0 C, 1.62 V, res and cap low, cdet 1e-14, ileak 1e-09 | return_e 71.98 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 | ff_cold_high_rc | disc | slow | ff, 0 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
 | ff_cold_high_rc | disc | fast | ff, 0 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
-| ff_cold_high_rc | bias | slow | ff, 0 C, 1.98 V, res and cap high | vcm_v 0.8033 V, vbc_margin_v 0.0873 V, vbc_v 0.9709 V, vref_v 0.4811 V, vinj_v 0.2622 V, settle_us 3.033 us, vbn_err_pct 2.555 %, vbf_err_pct 5.992 %, vbd_err_pct 4.499 %, vbk_err_pct 6.729 %, vbs_err_pct 4.975 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ff_cold_high_rc | bias | fast | ff, 0 C, 1.98 V, res and cap high | vcm_v 0.8033 V, vbc_margin_v 0.07673 V, vbc_v 0.9709 V, vref_v 0.4811 V, vinj_v 0.2622 V, settle_us 3.17 us, vbn_err_pct 4.196 %, vbf_err_pct 4.163 %, vbd_err_pct 4.089 %, vbk_err_pct 6.728 %, vbs_err_pct 4.975 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_cold_high_rc | bias | slow | ff, 0 C, 1.98 V, res and cap high | vcm_v 0.8033 V, vbc_margin_v 0.0873 V, vbc_v 0.9709 V, vref_v 0.4811 V, vinj_v 0.2524 V, settle_us 3.033 us, vbn_err_pct 2.555 %, vbf_err_pct 5.992 %, vbd_err_pct 4.499 %, vbk_err_pct 6.729 %, vbs_err_pct 4.975 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_cold_high_rc | bias | fast | ff, 0 C, 1.98 V, res and cap high | vcm_v 0.8033 V, vbc_margin_v 0.07673 V, vbc_v 0.9709 V, vref_v 0.4811 V, vinj_v 0.2524 V, settle_us 3.17 us, vbn_err_pct 4.196 %, vbf_err_pct 4.163 %, vbd_err_pct 4.089 %, vbk_err_pct 6.728 %, vbs_err_pct 4.975 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ff_cold_high_rc | loop | fast | ff, 0 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 67.36 deg | pm_fast at least 55 deg | met |
 | ff_cold_high_rc | loop | fast | ff, 0 C, 1.98 V, res and cap high, cdet 5e-14 | pm_deg 84.94 deg | pm_fast at least 55 deg | met |
 | ff_cold_high_rc | loop | slow | ff, 0 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 69.75 deg | pm_slow at least 55 deg | met |
@@ -118,16 +118,16 @@ The last run took 156 s with `signoff sim -j 8`.
 | ff_cold_high_rc | servo | fast | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | pm_deg 83.43 deg | pm_servo at least 55 deg | met |
 | ff_cold_high_rc | servo | slow | ff, 0 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.3968 nA | servo_range at least 0.1 nA | met |
 | ff_cold_high_rc | servo | fast | ff, 0 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.3961 nA | servo_range at least 0.1 nA | met |
-| ff_cold_high_rc | strobe | slow | ff, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5646 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | missed strobe_charge |
-| ff_cold_high_rc | strobe | fast | ff, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5689 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | missed strobe_charge |
-| ff_cold_high_rc | train | fast | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 18.49 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
-| ff_cold_high_rc | train | fast | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 58.91 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
-| ff_cold_high_rc | train | slow | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 20.83 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ff_cold_high_rc | train | slow | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 62.25 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ff_cold_high_rc | strobe | slow | ff, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5439 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_cold_high_rc | strobe | fast | ff, 0 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5475 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_cold_high_rc | train | fast | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 18.47 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
+| ff_cold_high_rc | train | fast | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 58.89 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
+| ff_cold_high_rc | train | slow | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 20.81 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
+| ff_cold_high_rc | train | slow | ff, 0 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 62.23 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 | ff_hot_high_rc | disc | slow | ff, 70 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
 | ff_hot_high_rc | disc | fast | ff, 70 C, 1.98 V, res and cap high | errors 0 hits | disc_errors at most 0 hits | met |
-| ff_hot_high_rc | bias | slow | ff, 70 C, 1.98 V, res and cap high | vcm_v 0.8008 V, vbc_margin_v 0.1013 V, vbc_v 1.005 V, vref_v 0.4162 V, vinj_v 0.2607 V, settle_us 3.45 us, vbn_err_pct 5.641 %, vbf_err_pct 9.154 %, vbd_err_pct 7.547 %, vbk_err_pct 9.522 %, vbs_err_pct 2.978 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
-| ff_hot_high_rc | bias | fast | ff, 70 C, 1.98 V, res and cap high | vcm_v 0.8008 V, vbc_margin_v 0.0901 V, vbc_v 1.005 V, vref_v 0.4162 V, vinj_v 0.2607 V, settle_us 3.536 us, vbn_err_pct 7.044 %, vbf_err_pct 7.006 %, vbd_err_pct 6.925 %, vbk_err_pct 9.519 %, vbs_err_pct 2.978 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_hot_high_rc | bias | slow | ff, 70 C, 1.98 V, res and cap high | vcm_v 0.8008 V, vbc_margin_v 0.1013 V, vbc_v 1.005 V, vref_v 0.4162 V, vinj_v 0.2501 V, settle_us 3.45 us, vbn_err_pct 5.641 %, vbf_err_pct 9.154 %, vbd_err_pct 7.547 %, vbk_err_pct 9.522 %, vbs_err_pct 2.978 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
+| ff_hot_high_rc | bias | fast | ff, 70 C, 1.98 V, res and cap high | vcm_v 0.8008 V, vbc_margin_v 0.0901 V, vbc_v 1.005 V, vref_v 0.4162 V, vinj_v 0.2501 V, settle_us 3.536 us, vbn_err_pct 7.044 %, vbf_err_pct 7.006 %, vbd_err_pct 6.925 %, vbk_err_pct 9.519 %, vbs_err_pct 2.978 % | bias_vcm at most 0.90 V, bias_vbc at least 0.02 V, bias_vbc_max at most 1.13 V, bias_vref at least 0.40 and at most 0.55 V, bias_vinj at least 0.22 and at most 0.27 V, bias_settle at most 5 us, bias_vbn_err at most 20 %, bias_vbf_err at most 20 %, bias_vbd_err at most 20 %, bias_vbk_err at most 20 %, bias_vbs_err at most 20 % | met |
 | ff_hot_high_rc | loop | fast | ff, 70 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 66.25 deg | pm_fast at least 55 deg | met |
 | ff_hot_high_rc | loop | fast | ff, 70 C, 1.98 V, res and cap high, cdet 5e-14 | pm_deg 84.35 deg | pm_fast at least 55 deg | met |
 | ff_hot_high_rc | loop | slow | ff, 70 C, 1.98 V, res and cap high, cdet 5e-15 | pm_deg 68.86 deg | pm_slow at least 55 deg | met |
@@ -138,16 +138,13 @@ The last run took 156 s with `signoff sim -j 8`.
 | ff_hot_high_rc | servo | fast | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | pm_deg 83.11 deg | pm_servo at least 55 deg | met |
 | ff_hot_high_rc | servo | slow | ff, 70 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.4528 nA | servo_range at least 0.1 nA | met |
 | ff_hot_high_rc | servo | fast | ff, 70 C, 1.98 V, res and cap high, ileak 0 | servo_na 0.4518 nA | servo_range at least 0.1 nA | met |
-| ff_hot_high_rc | strobe | slow | ff, 70 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5616 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | missed strobe_charge |
-| ff_hot_high_rc | strobe | fast | ff, 70 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5640 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | missed strobe_charge |
-| ff_hot_high_rc | train | fast | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 14.59 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
-| ff_hot_high_rc | train | fast | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 54.18 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
-| ff_hot_high_rc | train | slow | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 18.43 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
-| ff_hot_high_rc | train | slow | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 58.95 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
+| ff_hot_high_rc | strobe | slow | ff, 70 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5389 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_hot_high_rc | strobe | fast | ff, 70 C, 1.98 V, res and cap high | hits_assert 1 hits, hits_release 0 hits, charge_e 5409 e | strobe_hits_assert at least 1 and at most 1 hits, strobe_hits_release at most 0 hits, strobe_charge at least 2700 and at most 5500 e | met |
+| ff_hot_high_rc | train | fast | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 14.58 e, errors 0 hits | return_fast at most 100 e, train_fast_tt at most 0 hits, train_fast at most 0 hits | met |
+| ff_hot_high_rc | train | fast | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 54.07 e, errors 0 hits | return_fast at most 100 e, train_fast at most 0 hits | met |
+| ff_hot_high_rc | train | slow | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 0 | return_e 18.42 e, errors 0 hits | return_slow at most 100 e, train_slow_tt at most 0 hits, train_slow at most 0 hits | met |
+| ff_hot_high_rc | train | slow | ff, 70 C, 1.98 V, res and cap high, cdet 1e-14, ileak 1e-09 | return_e 58.94 e, errors 0 hits | return_slow at most 100 e, train_slow at most 0 hits | met |
 
 ## Cases that missed
 
-- strobe at ff_cold_high_rc fast=0: missed strobe_charge
-- strobe at ff_cold_high_rc fast=1: missed strobe_charge
-- strobe at ff_hot_high_rc fast=0: missed strobe_charge
-- strobe at ff_hot_high_rc fast=1: missed strobe_charge
+Every case met every row that judges it.
