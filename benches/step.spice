@@ -24,17 +24,12 @@ alterparam q = 4000
 reset
 alter vvth dc = $vlo
 * avdd and dvdd step by 50 mV in 10 ns at 3.5 us, midway between the second and third hits, and back at
-* 11.5 us. The first step goes towards the middle of the supply range, so neither leaves it by more
-* than the step.
+* 11.5 us. The first step goes up from the low end of the supply range and down from typical or the
+* high end, so neither leaves the range by more than the step.
 let supply = @v.xfix.vavdd[dc]
-let step = 0.05
-if supply gt 1.85
-  let step = -0.05
-end
-if supply gt 1.75
-  if supply lt 1.85
-    let step = -0.05
-  end
+let step = -0.05
+if supply lt 1.75
+  let step = 0.05
 end
 let stepped = supply + step
 alter @v.xfix.vavdd[pwl] = [ 0 $&supply 3.5u $&supply 3.51u $&stepped 11.5u $&stepped 11.51u $&supply ]
