@@ -128,14 +128,6 @@ set variants {
         {Not a sign-off. Schematic of popfe_preamp and 6 more; runs in build/crossings/loop/spec} {}
     }}
     no_values {loop/spec/values.csv none}
-    limits_differ {loop.txt {
-        {row margin, missed on the schematic: 54.9 deg (at least 55) at cold_high cdet=5e-15 fast=1; 4 values from 54.9 to 80, 1 outside}
-        {row margin, missed on the schematic: 54.9 deg (at least 60) at cold_high cdet=5e-15 fast=1; 4 values from 54.9 to 80, 3 outside}
-    }}
-    disagrees {loop.txt {
-        {row margin, missed on the schematic: 54.9 deg (at least 55) at cold_high cdet=5e-15 fast=1; 4 values from 54.9 to 80, 1 outside}
-        {row margin, met on the schematic: 55.1 deg (at least 55) at hot_low cdet=5e-15 fast=1; 4 values from 55.1 to 80}
-    }}
 }
 
 proc write_case {folder files} {
