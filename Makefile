@@ -54,7 +54,8 @@ sim: netlists
 	signoff sim signoff/popfe.toml train --corner tt --at fast=1,0 --at ileak=0 --out build/signoff/train_tt
 
 # The leakage step under the whole 4000 e train (a hit every 2 us for 4.2 ms), at typical, fast mode.
-# It takes tens of minutes, so it is a target of its own; notes/leakstep-train.md records its result.
+# It takes about 7 minutes on one core, so it is a target of its own; notes/leakstep-train.md records
+# its result.
 leakstep-train: netlists
 	signoff sim signoff/popfe.toml leakstep --corner tt --at fast=1 --at period=2e-6 --out build/signoff/leakstep_train | tee build/leakstep-train.txt
 
