@@ -15,3 +15,29 @@ After attempt 1 the baseline (vout at rest) spread 5.3 mV rms, most of it the se
 offset, which sits on vout directly. Attempt 2 met both rows. The discriminator alone trips 3.6 mV rms
 from vth in its own mismatch run (both modes, ideal bias), and is now the largest term; the stretch
 rows (120 e) would need it about halved.
+
+## model_fast and model_slow (limit 10%, model against a 4000 e pad pulse on the transistors)
+
+The model takes its shape from a 300 e delta-like pulse, its return slope and ceiling from a 50 000 e
+pad pulse, its noise from .noise and its discriminator from the discriminator fed by the bias bank;
+it is compared with a 4000 e pad pulse with its ion tail. Attempts 1 and 3 were scratch runs in a
+Python copy of the model's equations on transistor waveforms at tt (leaf schematics, vth far above
+the pulse); attempt 2 and the last row are `signoff sim signoff/popfe.toml model` at every corner.
+
+| attempt | change | run | fast | slow |
+|---|---|---|---|---|
+| 1 | one-pole rise, tail lag, tanh return; fitted on the 300 e peak and its 50% and 10% return | scratch, tt | -11.1% | -9.1% |
+| 2 | two-pole rise (natural time, damping) fitted on five times of the 300 e pulse; compared with a run at the 25 mV threshold | model bench, tt, ss_hot, ss_cold | 4.8 to 10.6% | 8.9 to 13.5% |
+| 3 | the Krummenacher pair as a source-coupled pair with its tail capacitance and the unbalanced rest currents that the transistors show (1.01 and 1.38 nA) | scratch, tt | -5.3% | +1.0% |
+| 4 | attempt 2 compared with a run whose hit stays low (vth 250 mV above the idle vout), as the model leaves the discriminator's loading out | model bench, five corners | 6.1 to 10.0% | 6.0 to 11.3% |
+
+The model peaks early in every case. Small pulses agree: a 300 e pad pulse peaks at 53.4 ns in the
+model against 52.8 ns on the transistors (tt, fast), but the transistors' peak moves later with
+charge (52.8, 53.3, 54.3, 57.0 and 58.3 ns at 300, 1000, 2000, 4000 and 8000 e) while the model's
+moves by 0.1 ns. The return is not the cause: the same model with no return at all peaks at 55.6 ns
+for 4000 e, still before the transistors. The rise itself stays linear up to 40 ns (the same
+normalised vout at 10 to 40 ns from 300 to 8000 e), and the input node settles further from its rest
+for larger pulses (-0.075, -1.3 and -3.4 mV at 300, 4000 and 8000 e, 55 ns in, ss_cold), so the
+missing delay lies in the preamplifier's large-signal settling near the top, which a shape taken
+from small-signal runs cannot carry. Attempt 4 is the model as built; the rows stand pending where a
+corner misses (ff_cold: 10.0% fast, 11.3% slow).

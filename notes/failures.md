@@ -349,3 +349,28 @@
   highs; once the wires files came from the extraction the strobe charge rose by about 200 e at every
   corner. Fix: the second vinj follower narrowed from W2 to W1.4, which lowers vinj by about 11 mV:
   2778 to 5475 e over the crossings, 3076 to 4946 e over the corners.
+
+## Channel model and its bench
+
+- **The model peaked 10 to 16% early at the ss corners.** Cause: the transistor run it was compared
+  with held vth 25 mV above the idle vout, so the 4000 e pulse crossed the discriminator's trip, where
+  its input adds 26 to 33 fF to vout, and hit's edge kicked vout near the flat top. At ss_cold with
+  the supply at 1.62 V the peak moved from 56.8 to 60.1 ns (fast) and from 100.3 to 108.9 ns (slow)
+  between a run with vth far above the pulse and one at the 25 mV threshold. Fix: the model leaves
+  the discriminator's loading out, so every channel run of the model bench holds vth 250 mV above the
+  idle vout (inside the discriminator's input range) and hit stays low; the peak bench keeps the
+  loading and the kick in the specification's peaking figure.
+- **The model bench ran the ss corners at 1.8 V.** Cause: the included channel deck set
+  `.param vdd=1.8` after the corner's header, and the last .param wins. Fix: the deck that
+  benches/model.tcl writes sets vdd from SIGNOFF_VDD after the include.
+- **The shape fit in Icarus took six minutes and did not move.** Cause: Icarus passed no value back
+  through a task's output argument when the actual was an array element, so Nelder-Mead compared
+  stale costs; and every step called $exp. Fix: results go through a plain variable, the tail's lag
+  is integrated without $exp, and a response stops at its 10% point: 9 to 14 s a corner.
+- **The discriminator's delay came out as zero with a huge overdrive area.** Cause: the bisection on
+  the constant part of the delay moved the wrong way. Fix: corrected, with a known-answer case
+  generated from the model's own discriminator (tests/cases/model_disc_known.dat).
+- **S-curves of the prototype constants were narrower than the ENC.** Cause: the model's noise was
+  correlated over the loop's rise (7 to 18 ns), so the discriminator saw several independent samples
+  on each pulse's top. Fix: the noise's correlation time comes from the median frequency of vout's
+  .noise spectrum (87 ns fast, 121 ns slow at tt).
