@@ -1,13 +1,14 @@
 #   make            the main job: the hit train at typical, both modes, figures printed
 #   make check      the whole test: netlists, measurement tests, signoff run on every configuration
 #   make crossings  each block's shortest bench at the crossings of the corners, into notes/crossings.md
+#   make scurves, make timewalk   the model's curves at typical into doc/
 SHELL := /bin/bash
 CELLS := popfe_preamp popfe_kpair popfe_servo popfe_inj popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 4
 
-.PHONY: all sim netlists layout wires test check crossings leakstep-train model-params scurves timewalk clean
+.PHONY: all sim netlists layout wires test check crossings leakstep-train model-params scurves timewalk logic flow clean
 all: sim
 
 netlists: $(NETLISTS)
@@ -73,6 +74,15 @@ scurves: model/popfe_tt.params
 
 timewalk: model/popfe_tt.params
 	tclsh model/curves.tcl timewalk model/popfe_tt.params
+
+# LOGIC
+# The counter's bench around the model and its reset test, in Icarus (about 75 s); the counter through
+# the stock ORFS flow on sky130hd, in build/flow (about 90 s on 2 cores).
+logic:
+	tclsh benches/logic.tcl
+
+flow:
+	tclsh flow/popfe_occ.tcl
 
 test:
 	tclsh tests/run.tcl

@@ -29,7 +29,7 @@ alterparam q = 300
 alterparam fs = 1
 reset
 save v(vout)
-tran 0.25n 1.4u 0 0.25n
+tran 0.25n 2.6u 0 0.25n
 wrdata model_delta300.dat v(vout)
 
 * 50 000 E PAD PULSE: the return's slope and the ceiling
@@ -37,7 +37,7 @@ alterparam q = 50000
 alterparam fs = 0.1
 reset
 save v(vout) v(hit)
-tran 1n 12u 0 2n
+tran 2n 24u 0 4n
 wrdata model_pulse50k.dat v(vout)
 
 * 4000 E PAD PULSE: the run that the model is compared with

@@ -88,9 +88,11 @@ wires files generated from the extracted core. An open row stands in signoff/pen
    * - R9
      - The model's scalar charge input cannot see the ion tail.
      - Medium
-     - The model takes the pad current.
-     - model, not built.
-     - Not built
+     - The model takes the pad current: popfe_pad draws the spike and the ion tail, popfe_model
+       integrates it.
+     - model (every corner): the model is compared with a 4000 e pad pulse with its ion tail on the
+       transistors, 6.1 to 10.0% fast and 6.0 to 11.3% slow (notes/attempts.md).
+     - Covered; model_fast and model_slow pending at ff_cold
    * - R10
      - The landing's runs exceed CI's time.
      - Medium
@@ -236,15 +238,18 @@ wires files generated from the extracted core. An open row stands in signoff/pen
    * - C5
      - Hit length grows with charge (0.85 to 0.95 us at 4000 e, 11 us at 50 000 e): the dead time.
      - Low
-     - None: a property of the constant-current return, to be stated in the datasheet.
-     - Not run yet: the model and the datasheet are not built (signoff/pending).
-     - Open
+     - None: a property of the constant-current return, stated in the datasheet.
+     - make timewalk (model, tt): time over threshold 0.73 / 0.84 us at 4000 e and 7.27 / 7.24 us at
+       50 000 e, fast / slow; model bench: double-pulse resolution at 4000 e 0.86 / 0.93 us at worst
+       (ss_hot), rows model_dpr_fast and model_dpr_slow (at most 1.5 us).
+     - Met
    * - C6
      - Leakage flowing into the input is absorbed only to about 0.45 nA.
      - Low
-     - None: outside the specified leakage, to be stated in the datasheet.
-     - Not run yet: the datasheet is not built (signoff/pending).
-     - Open
+     - None: outside the specified leakage, stated in the datasheet.
+     - servo and threshold: the servo carries 0.40 nA or more at 0 nA at every corner and 0.26 nA or
+       more in every mismatch sample, which bounds leakage of that sign (doc/datasheet.md).
+     - Stated
    * - C7
      - A faster servo takes the train's mean current (0.32 nA) for leakage and pulls the baseline
        low.
@@ -274,6 +279,9 @@ wires files generated from the extracted core. An open row stands in signoff/pen
    * - C10
      - The model row cannot catch a circuit fault.
      - Medium
-     - A project row on a model figure, with the model.
-     - Not run yet: the model is not built (signoff/pending).
-     - Open
+     - The model's shape comes from small- and large-signal runs only (a 300 e delta-like pulse,
+       .noise, a 50 000 e pad pulse) and is compared on a 4000 e pad pulse; project rows hold the
+       model's double-pulse resolution at 4000 e to 1.5 us, and a planted fault halves I_K.
+     - model: model_dpr_fast and model_dpr_slow met at every corner (0.86 / 0.93 us at worst); the
+       fault bias_vbk_leg_half (the vbk leg drawn with one master unit) is caught by model_dpr_slow.
+     - Met

@@ -6,7 +6,7 @@ module popfe_fit;
 
   localparam real FIT_Q = 300.0;
   localparam real FIT_DT = 0.5;
-  localparam real FIT_STOP = 1500.0;
+  localparam real FIT_STOP = 2500.0;
   localparam integer FEATURES = 5;
   localparam integer DIMENSIONS = 4;
 

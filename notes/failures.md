@@ -374,3 +374,15 @@
   correlated over the loop's rise (7 to 18 ns), so the discriminator saw several independent samples
   on each pulse's top. Fix: the noise's correlation time comes from the median frequency of vout's
   .noise spectrum (87 ns fast, 121 ns slow at tt).
+
+## popfe_occ (occupancy counter)
+
+- **The counter counted inside the wake hold-off.** Cause: the hold-off counter was sized from the
+  reset hold-off alone; with the bench's shortened reset hold-off of 8000 cycles (13 bits) the
+  16 000-cycle wake value was cut to 7808. The bench's pd checkpoints caught it (count 420, expected
+  380). Fix: the width comes from the longest hold-off, and elaboration stops where the toggle's
+  hold-off exceeds the wake's.
+- **4096 model hits took 12 minutes in Icarus.** Cause: the model steps every 0.1 ns for 200 ns
+  after each input, about 0.1 s a pulse. Fix: the model lane fills the count to 3950 with short
+  pulses on its hit line while the model rests, and 180 model pulses take it through 4095; the
+  product lane saturates on 4200 directed pulses.
