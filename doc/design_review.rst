@@ -4,7 +4,10 @@ Design review
 The plan was reviewed by reading it (findings R1 to R10 and the second review's cases S1 to S3), the
 first circuit was diagnosed in scratch runs (D1 to D5), the amended plan was read again (D6 to D10),
 and the channel on the schematic was run against cases of its own (C1 to C6) and read once more (C7
-to C10).
+to C10). Cases C11 to C24, from the review of the drawn core and its amendment, stand open at the
+end of the table.
+Figures of the model, the counter and its flow (R9, C5, C8 and C10) come from the make check run of
+this revision: the model bench at every corner, the logic and flow benches.
 The table gives each failing case, its severity, the fix, the run that covers it and its state. Runs
 named here are benches of signoff/popfe.toml on the schematic (leaf schematics with their wires files).
 The figures of rows R1 to D10 (S1 and S3 aside) come from the clean-clone make check run made before
@@ -262,10 +265,13 @@ wires files generated from the extracted core. An open row stands in signoff/pen
      - The held storage drifts in a long pd, and the counter cannot see a wake.
      - Medium
      - Storage held by a follower in pd; wake rows at 0.5 ms and, at ff_hot, 1 ms of pd.
-     - wake: wake_time 12 to 32 us (0.5 ms pd); wake_long_time 14 to 28 us (1 ms pd, ff_hot). A
+     - wake: wake_time 12 to 32 us (0.5 ms pd); wake_long_time 14 to 74 us (1 ms pd, ff_hot). A
        2 ms pd reads 114 to 173 us at 1 nA, mostly ngspice's gmin on the hold switch (a scratch run
-       with gmin at 1 fS woke in 26 us after 10 ms). The counter's hold-off waits for popfe_occ.
-     - Met on the schematic; counter open
+       with gmin at 1 fS woke in 26 us after 10 ms). popfe_occ takes pd and mode and holds counting
+       off for 20 ms after reset, 400 us after pd's release and 10 us after a toggle; logic (the
+       bench around the model, with pd and toggles inside trains): 0 mismatches. The datasheet
+       states 1 ms as the longest pd that keeps a fast wake, and a reset after a longer one.
+     - Met on the schematic
    * - C9
      - The vout cage adds the input wire to Cf, and enc_slow has about 2 fF to spare.
      - Medium
@@ -285,3 +291,93 @@ wires files generated from the extracted core. An open row stands in signoff/pen
      - model: model_dpr_fast and model_dpr_slow met at every corner (0.86 / 0.93 us at worst); the
        fault bias_vbk_leg_half (the vbk leg drawn with one master unit) is caught by model_dpr_slow.
      - Met
+   * - C11
+     - The servo integrates the hits: the baseline falls 2.4 to 3.1 e a hit at 0 nA and 6.4 to 8.2
+       e at 1 nA, and about 810 e under a sustained 500 kHz train.
+     - High
+     - A hold of the servo's sense while a hit passes, bounded in length (with C17 to C20).
+     - train (return_fast, return_slow) and `make leakstep-train` show the droop; no row on the
+       move a hit yet.
+     - Open
+   * - C12
+     - The hold after pd is timed by wiring (55 us on the schematic, 150 us extracted).
+     - Medium
+     - A timer capacitor of five times its wiring or more.
+     - wake on the schematic met; not run on the extraction in CI.
+     - Open
+   * - C13
+     - One-way edges couple into the vcm filter node (a 101 to 160 e dip on the extraction).
+     - High
+     - Each full-swing net moves vout by 10 e or less through its extracted coupling.
+     - Extracted scratch run only (README); no coupling table yet.
+     - Open
+   * - C14
+     - The layout script is a router: long parallel nets, half the area empty, mirrors not
+       common-centroid, input stubs not caged.
+     - Medium
+     - The core redrawn by hand, about 300 lines, about 5000 um2.
+     - signoff/popfe_core.toml passes DRC and LVS at 9991 um2 with today's script.
+     - Open
+   * - C15
+     - The channel's rows run on the leaves, not on the extraction.
+     - High
+     - popfe_core listed with its layout in signoff/popfe.toml.
+     - layout-core pending with the extracted figures; the model bench reads whatever netlist
+       signoff/popfe.toml lists, so it moves to the extraction with the rest.
+     - Open
+   * - C16
+     - The crossings tabulator re-judges signoff's rows.
+     - Low
+     - `make crossings` through `signoff run` on the crossings configuration.
+     - Not done.
+     - Open
+   * - C17
+     - A held sense still moves the storage (a switch on the sense output or the storage leaves 6
+       to 8 e a hit).
+     - High
+     - The running sense's current steered between the storage and a dummy held at its voltage.
+     - Not built.
+     - Open
+   * - C18
+     - The supply step's 288 e on the extraction is not the hits.
+     - High
+     - The storage on the MIM's top plate over its avdd bottom plate; the step run without hits.
+     - step on the schematic met (88.7 e); 288 e on the extraction (layout-core pending).
+     - Open
+   * - C19
+     - The hold covers the strobe's assertion but not its release.
+     - Medium
+     - The strobe's falling edge starts the same hold; a strobe train in the strobe bench.
+     - Not built.
+     - Open
+   * - C20
+     - One electron a hit does not give 100 e sustained.
+     - Medium
+     - 0.5 e a hit; the hold extended past hit's fall; a short lag before the servo.
+     - Not built.
+     - Open
+   * - C21
+     - The extraction hides the nodes that loop, servo and threshold probe.
+     - Medium
+     - Those three keep the leaves with wires files from the extraction, or the core brings the
+       probe's nodes out.
+     - Today every bench runs on the leaves with the generated wires files.
+     - Open
+   * - C22
+     - A 50 000 e hit leaves the baseline 117 to 181 e low for tens of microseconds.
+     - Medium
+     - The hold lasts while hit is high, its bound above 11 us.
+     - Not built.
+     - Open
+   * - C23
+     - The extracted core undershoots by 117 to 167 e after a 4000 e hit.
+     - Medium
+     - A short Krummenacher tail node in the redrawn core; the peak bench prints the undershoot.
+     - Not built.
+     - Open
+   * - C24
+     - A slow-to-fast toggle lifts vout 36 mV for 20 to 40 ns against a 21 mV threshold.
+     - Medium
+     - Blanking through a toggle, or softer line switching; the wake bench prints the kick.
+     - wake_false_hits met at every corner (no hit fires); the kick is not printed.
+     - Open

@@ -1,6 +1,6 @@
 // Saturating count of hit's leading edges in clk's domain, held off while the channel settles.
 module popfe_occ #(
-    parameter int unsigned HOLD_RESET  = 800_000, // 20 ms, power-up (9.6 ms extracted, 7.8 ms schematic)
+    parameter int unsigned HOLD_RESET  = 800_000, // 20 ms, power-up (9.6 ms extracted, 7.6 ms schematic)
     parameter int unsigned HOLD_WAKE   = 16_000,  // 400 us, wake after pd (321 us extracted, 32 us schematic)
     parameter int unsigned HOLD_TOGGLE = 400      // 10 us, mode toggle (2.3 us)
 ) (
