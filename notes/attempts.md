@@ -30,6 +30,7 @@ the pulse); attempt 2 and the last row are `signoff sim signoff/popfe.toml model
 | 2 | two-pole rise (natural time, damping) fitted on five times of the 300 e pulse; compared with a run at the 25 mV threshold | model bench, tt, ss_hot, ss_cold | 4.8 to 10.6% | 8.9 to 13.5% |
 | 3 | the Krummenacher pair as a source-coupled pair with its tail capacitance and the unbalanced rest currents that the transistors show (1.01 and 1.38 nA) | scratch, tt | -5.3% | +1.0% |
 | 4 | attempt 2 compared with a run whose hit stays low (vth 250 mV above the idle vout), as the model leaves the discriminator's loading out | model bench, five corners | 6.1 to 10.0% | 6.0 to 11.3% |
+| 5 | attempt 4 with a slow part in the forward path (a share k settling with its own time constant), fitted on eight times of the 300 e pulse: k 2.4% at 124 ns fast, 17.8% at 117 ns slow | scratch, tt | -6.3% | -6.9% |
 
 The model peaks early in every case. Small pulses agree: a 300 e pad pulse peaks at 53.4 ns in the
 model against 52.8 ns on the transistors (tt, fast), but the transistors' peak moves later with
@@ -39,5 +40,9 @@ for 4000 e, still before the transistors. The rise itself stays linear up to 40 
 normalised vout at 10 to 40 ns from 300 to 8000 e), and the input node settles further from its rest
 for larger pulses (-0.075, -1.3 and -3.4 mV at 300, 4000 and 8000 e, 55 ns in, ss_cold), so the
 missing delay lies in the preamplifier's large-signal settling near the top, which a shape taken
-from small-signal runs cannot carry. Attempt 4 is the model as built; the rows stand pending where a
-corner misses (ff_cold: 10.0% fast, 11.3% slow).
+from small-signal runs cannot carry. Probing the Krummenacher pair on the transistors (tt, fast) bears
+this out: by 60 ns the pair has returned 7.2% of a 300 e pulse but only 5.0% of a 4000 e one and 3.2%
+of an 8000 e one, while vout per charge left on Cf still creeps up by about 7% from 60 to 200 ns at
+every charge. Attempt 5 gave the creep a place in the model but the 300 e pulse cannot tell it from
+the return's lag, so the prediction did not move. Attempt 4 is the model as built; the rows stand
+pending where a corner misses (ff_cold: 10.0% fast, 11.3% slow).
