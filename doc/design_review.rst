@@ -94,7 +94,7 @@ wires files generated from the extracted core. An open row stands in signoff/pen
      - The model takes the pad current: popfe_pad draws the spike and the ion tail, popfe_model
        integrates it.
      - model (every corner): the model is compared with a 4000 e pad pulse with its ion tail on the
-       transistors, 6.1 to 10.0% fast and 6.0 to 11.3% slow (notes/attempts.md).
+       transistors, 6.1 to 10.0% fast and 5.6 to 11.3% slow (notes/attempts.md).
      - Covered; model_fast and model_slow pending at ff_cold
    * - R10
      - The landing's runs exceed CI's time.

@@ -58,7 +58,7 @@ and divided by the charge gain of a 300 e pad pulse in the same run.
 | discriminator errors, vin 0.45 to 0.95 V | project row, 0 | 0 | disc |
 | bias lines (vcm, vbc, vref, vinj, unit currents, settling after pd) | project rows | all met; currents within 9.5 %, settled in 3.7 us | bias |
 | ENC, fast mode, stretch / threshold spread, stretch | 80 e / 120 e | missed: 92.5 e / 175 and 199 e (printed, gate nothing) | noise, threshold |
-| model's peaking against a 4000 e pad pulse on transistors, fast / slow | 10% | 6.1 to 10.0% / 6.0 to 11.3%: missed at ff_cold (pending) | model |
+| model's peaking against a 4000 e pad pulse on transistors, fast / slow | 10% | 6.1 to 10.0% / 5.6 to 11.3% (make check): missed at ff_cold (pending) | model |
 | model's double-pulse resolution at 4000 e, fast / slow | project rows, 1.5 us | 0.86 / 0.93 us (ss_hot) | model |
 | counter bench around the model: mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | logic (Icarus) |
 | counter through the stock flow: routing violations / worst setup and hold slack, slow and fast, 5% derate | 0 / 0 ns | 0 / 8.96 and 0.24 ns slow, 9.70 and 0.13 ns fast | flow (OpenROAD) |
@@ -97,7 +97,7 @@ input half for large ones, a discriminator with its trips and its delay against 
 noise with the rms and spectrum of the .noise run. The model bench fits its constants at each corner
 from transistor runs (a 300 e delta-like pulse, a 50 000 e pad pulse, .noise, the discriminator with
 the bias bank) and compares its peaking time with a 4000 e pad pulse on the transistors; the model
-peaks 6 to 11% early, because it carries no large-signal slowing of the preamplifier's settling
+peaks 6 to 11% early (5.6 to 11.3%), because it carries no large-signal slowing of the preamplifier's settling
 (notes/attempts.md). From the model alone at typical: the time over threshold is 0.73 us (fast) and
 0.84 us (slow) at 4000 e and 7.3 us at 50 000 e, the leading edge walks by 78 ns (fast) and 121 ns
 (slow) from 1200 to 8000 e, and the S-curves' fitted sigma is 63 to 76 e against a .noise ENC of 77

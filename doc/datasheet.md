@@ -182,7 +182,7 @@ excursion over each pulse's top rather than one sample:
 
 The model's peaking time for a 4000 e pad pulse with its ion tail is compared at every corner with a
 transistor run from which no constant was taken (model bench; rows model_fast and model_slow, at
-most 10%). The model peaks 6 to 11% early: it carries no large-signal slowing of the preamplifier's
+most 10%). The model peaks 5.6 to 11.3% early: it carries no large-signal slowing of the preamplifier's
 settling, which moves the transistors' peak from 52.8 ns at 300 e to 57.0 ns at 4000 e (tt, fast)
 while the model's moves by 0.1 ns. The comparison holds vth 250 mV above the idle vout, since the
 model leaves out the discriminator's input loading and kick around a hit; the peak bench keeps

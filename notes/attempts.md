@@ -44,5 +44,6 @@ from small-signal runs cannot carry. Probing the Krummenacher pair on the transi
 this out: by 60 ns the pair has returned 7.2% of a 300 e pulse but only 5.0% of a 4000 e one and 3.2%
 of an 8000 e one, while vout per charge left on Cf still creeps up by about 7% from 60 to 200 ns at
 every charge. Attempt 5 gave the creep a place in the model but the 300 e pulse cannot tell it from
-the return's lag, so the prediction did not move. Attempt 4 is the model as built; the rows stand
-pending where a corner misses (ff_cold: 10.0% fast, 11.3% slow).
+the return's lag, so the prediction did not move. Attempt 4 is the model as built. In the make check run that carries it (with the 300 e run made
+2.6 us long) the errors are 6.1 to 10.0% fast and 5.6 to 11.3% slow, and the rows stand pending where
+a corner misses (ff_cold: 10.0% fast, 11.3% slow).
