@@ -97,7 +97,7 @@ input half for large ones, a discriminator with its trips and its delay against 
 noise with the rms and spectrum of the .noise run. The model bench fits its constants at each corner
 from transistor runs (a 300 e delta-like pulse, a 50 000 e pad pulse, .noise, the discriminator with
 the bias bank) and compares its peaking time with a 4000 e pad pulse on the transistors; the model
-peaks 6 to 11% early (5.6 to 11.3%), because it carries no large-signal slowing of the preamplifier's settling
+peaks 5.6 to 11.3% early, because it carries no large-signal slowing of the preamplifier's settling
 (notes/attempts.md). From the model alone at typical: the time over threshold is 0.73 us (fast) and
 0.84 us (slow) at 4000 e and 7.3 us at 50 000 e, the leading edge walks by 78 ns (fast) and 121 ns
 (slow) from 1200 to 8000 e, and the S-curves' fitted sigma is 63 to 76 e against a .noise ENC of 77
