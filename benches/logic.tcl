@@ -35,19 +35,19 @@ proc exit_status {path} {
 # A run that reports misses must exit non-zero (by $fatal) and a clean one with 0; any other ending is
 # a broken run, whatever it printed. Misses are figures for signoff to judge, so they still exit 0 here.
 proc figure_of_run {folder run name most} {
-    set text [read_text [file join $folder $run.log]]
+    set text [read_text [file join $folder $run.out]]
     set status [exit_status [file join $folder $run.status]]
-    set value [count_figure $text $name $most $run.log]
-    if {$value == 0 && $status != 0} { fail "$run.log: $name = 0, but the run exited with $status" }
-    if {$value > 0 && $status == 0} { fail "$run.log: $name = $value, but the run exited with 0" }
+    set value [count_figure $text $name $most $run.out]
+    if {$value == 0 && $status != 0} { fail "$run.out: $name = 0, but the run exited with $status" }
+    if {$value > 0 && $status == 0} { fail "$run.out: $name = $value, but the run exited with 0" }
     return [list $value $text]
 }
 
 proc figures {folder} {
     lassign [figure_of_run $folder bench failures 1000000] failures text
-    set checks [count_figure $text checks 1000000 bench.log]
-    if {$checks == 0} { fail "bench.log: the bench made no check" }
-    if {$failures > $checks} { fail "bench.log: $failures failures in $checks checks" }
+    set checks [count_figure $text checks 1000000 bench.out]
+    if {$checks == 0} { fail "bench.out: the bench made no check" }
+    if {$failures > $checks} { fail "bench.out: $failures failures in $checks checks" }
     lassign [figure_of_run $folder reset unknown_outputs 12] unknown
     foreach line [split $text \n] {
         if {[string match "mismatch *" $line]} { puts $line }
@@ -57,7 +57,7 @@ proc figures {folder} {
 }
 
 proc run {folder name arguments} {
-    set status [catch {exec vvp -n [file join $folder $name.vvp] {*}$arguments >[file join $folder $name.log] 2>@1} message options]
+    set status [catch {exec vvp -n [file join $folder $name.vvp] {*}$arguments >[file join $folder $name.out] 2>@1} message options]
     set code 0
     if {$status} {
         set error [dict get $options -errorcode]
@@ -91,7 +91,7 @@ foreach file [list $model $parameters] {
     if {![file exists $file]} { fail "$file is missing" }
 }
 foreach run {bench reset} {
-    file delete -force {*}[glob -nocomplain -directory $folder $run.vvp $run.log $run.status]
+    file delete -force {*}[glob -nocomplain -directory $folder $run.vvp $run.out $run.status]
 }
 
 set rtl [file join $root rtl popfe_occ.sv]

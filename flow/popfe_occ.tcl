@@ -51,9 +51,9 @@ proc corner_slacks {path} {
     return $slacks
 }
 
-proc figures {route_json slack_log {first {}}} {
+proc figures {route_json slack_file {first {}}} {
     set violations [route_violations $route_json]
-    set slacks [corner_slacks $slack_log]
+    set slacks [corner_slacks $slack_file]
     foreach {name value} $first { puts "$name = $value" }
     puts "violations = $violations"
     foreach {name value} $slacks { puts "$name = $value" }
@@ -168,9 +168,9 @@ foreach corner {slow fast} {
     puts \"hold_slack_\${corner}_ns = \[sta::worst_slack -min -corner \$corner\]\"
 }
 "
-set slack_log [file join $folder slack.log]
-if {[catch {exec openroad -exit -no_init $slack_script >$slack_log 2>@1} message]} {
-    fail "openroad could not time the routed design ($message); see $slack_log"
+set slack_file [file join $folder slack.txt]
+if {[catch {exec openroad -exit -no_init $slack_script >$slack_file 2>@1} message]} {
+    fail "openroad could not time the routed design ($message); see $slack_file"
 }
 
-figures [file join $folder logs sky130hd popfe_occ base 5_2_route.json] $slack_log [list flow_seconds $seconds]
+figures [file join $folder logs sky130hd popfe_occ base 5_2_route.json] $slack_file [list flow_seconds $seconds]

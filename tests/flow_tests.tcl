@@ -1,6 +1,6 @@
 # FLOW: ROUTING VIOLATIONS AND SLACK AT EACH CORNER
 set flow [list tclsh [file join $root flow popfe_occ.tcl] --figures]
-proc flow_case {name} { return [list $name/5_2_route.json $name/slack.log] }
+proc flow_case {name} { return [list $name/5_2_route.json $name/slack.txt] }
 expect_figures flow_known [list {*}$flow {*}[flow_case flow_known]] \
     {violations 3 0 setup_slack_slow_ns 8.9632 1e-4 hold_slack_slow_ns 0.2443 1e-4 setup_slack_fast_ns 9.6979 1e-4 hold_slack_fast_ns 0.1269 1e-4}
 expect_figures flow_negative [list {*}$flow {*}[flow_case flow_negative]] \

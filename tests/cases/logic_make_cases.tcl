@@ -38,7 +38,7 @@ proc logic_case {name bench bench_status reset reset_status} {
     global cases
     set folder [file join $cases $name]
     file delete -force $folder
-    foreach {file text} [list bench.log $bench bench.status $bench_status reset.log $reset reset.status $reset_status] {
+    foreach {file text} [list bench.out $bench bench.status $bench_status reset.out $reset reset.status $reset_status] {
         if {$text ne "-"} { write_file [file join $folder $file] $text }
     }
 }
@@ -87,7 +87,7 @@ proc flow_case {name route slack} {
     set folder [file join $cases $name]
     file delete -force $folder
     if {$route ne "-"} { write_file [file join $folder 5_2_route.json] $route }
-    if {$slack ne "-"} { write_file [file join $folder slack.log] $slack }
+    if {$slack ne "-"} { write_file [file join $folder slack.txt] $slack }
 }
 
 flow_case flow_known [route_json 3] [slack_log 8.963162910023415 0.24426994451882322 9.69793606203216 0.12685231002445932]
