@@ -18,11 +18,13 @@ xch in vout hit strobe vth iref mode pd avdd 0 dvdd 0 0 popfe_channel
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 let idle = v(vout)
 let vth_run = idle + 250m
 alterparam vthv = $&vth_run
-echo "idle_v = $&idle" > model_idle.txt
+echo "idle_v $&idle" > model_idle.txt
 
 * 300 E DELTA-LIKE PULSE: gain and rise
 alterparam q = 300

@@ -27,6 +27,8 @@ xbias_wires vbn vbc vbf vbk vbs vbd vcm vref vinj 0 popfe_bias_wires
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vout) v(hit) v(vth) v(dvdd)
 tran 0.25n 24u 0 0.5n
 wrdata model_disc.dat v(vout) v(hit) v(vth) v(dvdd)

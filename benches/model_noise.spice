@@ -35,6 +35,6 @@ let noise_cumulative = integ(onoise_spectrum^2)
 let noise_half = noise_cumulative[length(noise_cumulative) - 1]/2
 let noise_below = (noise_cumulative lt noise_half)*vector(length(noise_cumulative))
 let noise_median_hz = frequency[vecmax(noise_below) + 1]
-echo "vnoise_uv = $noise_vnoise_uv" > model_noise.txt
-echo "median_hz = $&noise_median_hz" >> model_noise.txt
+echo "vnoise_uv $noise_vnoise_uv" > model_noise.txt
+echo "median_hz $&noise_median_hz" >> model_noise.txt
 .endc

@@ -22,8 +22,9 @@ proc read_meta {path keys} {
     return $meta
 }
 
-# Columns time, v(hit) and v(vout) of a wrdata file, as three lists.
-proc read_waves {path} {
+# Columns of a wrdata file written with wr_singlescale and wr_vecnames, as one list each: time,
+# v(hit) and v(vout) unless others are named.
+proc read_waves {path {names {time v(hit) v(vout)}}} {
     if {![file readable $path]} { fail "no file $path" }
     set channel [open $path]
     set header {}
@@ -50,26 +51,24 @@ proc read_waves {path} {
         lappend rows $line
     }
     close $channel
-    set columns [dict create]
-    foreach name {time v(hit) v(vout)} {
+    set columns {}
+    foreach name $names {
         set index [lsearch -exact $header $name]
         if {$index < 0} { fail "$path has no column $name" }
-        dict set columns $name $index
+        lappend columns $index
     }
     if {[llength $rows] < 2} { fail "$path holds fewer than two points" }
-    set time {}
-    set hit {}
-    set vout {}
+    set time_index [lsearch -exact $header time]
+    if {$time_index < 0} { fail "$path has no column time" }
     set last -1e99
+    foreach index $columns { set values($index) {} }
     foreach row $rows {
-        set t [lindex $row [dict get $columns time]]
+        set t [lindex $row $time_index]
         if {$t < $last} { fail "time runs backwards in $path at $t" }
         set last $t
-        lappend time $t
-        lappend hit [lindex $row [dict get $columns v(hit)]]
-        lappend vout [lindex $row [dict get $columns v(vout)]]
+        foreach index $columns { lappend values($index) [lindex $row $index] }
     }
-    return [list $time $hit $vout]
+    return [lmap index $columns { set values($index) }]
 }
 
 proc value_at {time values t} {
