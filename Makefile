@@ -3,6 +3,7 @@
 #   make crossings  each block's shortest bench at the crossings of the corners, into notes/crossings.md
 #   make scurves, make timewalk   the model's curves at typical into doc/
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CELLS := popfe_preamp popfe_kpair popfe_servo popfe_inj popfe_disc popfe_bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out signoff/%.limits.toml,$(wildcard signoff/*.toml))

@@ -279,5 +279,23 @@ foreach mode {fast slow} {
     puts "peak_err_${mode}_pct = [expr {abs($ours - $theirs) / $theirs * 100}]"
     puts "enc_${mode}_e = [dict get $enc $mode]"
 }
-set output [simulate $runs [list +params=$params +job=pulse +noise=0]]
-puts $output
+# TIME OVER THRESHOLD AND DOUBLE-PULSE RESOLUTION
+# rows "walk MODE 1000 VTH_MV CHARGE LEAD_NS TOT_NS" and "dpr MODE 1000 VTH_MV 4000 SPACING_NS"
+set output [simulate $runs [list +params=$params +job=timewalk]]
+foreach line [split $output \n] {
+    set fields [regexp -all -inline {\S+} $line]
+    switch -- [lindex $fields 0] {
+        walk {
+            lassign $fields - mode - - charge lead tot
+            if {$charge in {4000 50000}} { puts "tot${charge}_${mode}_us = [expr {$tot / 1e3}]" }
+        }
+        dpr {
+            lassign $fields - mode - - - spacing
+            dict set resolution $mode [expr {$spacing / 1e3}]
+        }
+    }
+}
+foreach mode {fast slow} {
+    if {![info exists resolution] || ![dict exists $resolution $mode]} { fail "the model printed no double-pulse resolution in $mode mode" }
+    puts "dpr_${mode}_us = [dict get $resolution $mode]"
+}

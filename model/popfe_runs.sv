@@ -92,11 +92,11 @@ module popfe_runs;
 
   string job, mode_name;
   integer m, i, j, k, trials, hits, doubles, seed;
-  real enc_fast, enc_slow, enc[2], q, spacing, charges[2];
+  real enc_fast, enc_slow, enc[2], q, spacing;
 
   initial begin
     if (!$value$plusargs("job=%s", job)) $fatal(1, "popfe_runs: no +job=");
-    if (job != "peak" && job != "pulse" && job != "scurve" && job != "timewalk")
+    if (job != "peak" && job != "scurve" && job != "timewalk")
       $fatal(1, "popfe_runs: unknown job %s", job);
     if (job == "scurve") begin
       if (!$value$plusargs("trials=%d", trials) || trials < 1) $fatal(1, "popfe_runs: no +trials=");
@@ -128,21 +128,6 @@ module popfe_runs;
         if (peak_time < 0) $fatal(1, "popfe_runs: no peak");
         $display("model_peak_%s_ns = %.3f", mode_name, peak_time - t0);
         $display("model_peak4000_%s_mv = %.3f", mode_name, (peak_v - base_v[m]) * 1000);
-      end
-
-      else if (job == "pulse") begin
-        // time over threshold at the 1000 e threshold, and the double-pulse resolution at 4000 e
-        threshold_v(1000, m, vth);
-        $display("vth1000_%s_mv = %.3f", mode_name, (vth - base_v[m]) * 1000);
-        charges[0] = 4000;
-        charges[1] = 50000;
-        for (i = 0; i < 2; i = i + 1) begin
-          shoot(charges[i], SPIKE_SHARE, 0);
-          if (edges != 1 || trail_time < 0) $fatal(1, "popfe_runs: %0d edges from %g e", edges, charges[i]);
-          $display("tot%0d_%s_us = %.4f", $rtoi(charges[i]), mode_name, (trail_time - lead_time) / 1000);
-        end
-        resolve(spacing);
-        $display("dpr_%s_us = %.4f", mode_name, spacing / 1000);
       end
 
       else if (job == "scurve") begin
