@@ -36,7 +36,7 @@ and divided by the charge gain of a 300 e pad pulse in the same run.
 | figure | limit | value (worst over the corners unless stated) | bench |
 |---|---|---|---|
 | peaking time, 0.5 fC delta-like | 60 / 250 ns | 38.8 ns fast, 96.5 ns slow | peak |
-| ENC, 10 fF detector (.noise estimate) | 150 / 100 e | 92.5 e fast, 93.3 e slow (ss_hot) | noise |
+| ENC, 10 fF detector, no leakage (.noise estimate) | 150 / 100 e | 92.5 e fast, 93.3 e slow (ss_hot) | noise |
 | phase margin, detector 5 to 50 fF | 55 deg | 67.3 deg fast, 69.6 deg slow (ff_hot, 5 fF) | loop |
 | phase margin of the leakage servo, 0 and 1 nA | 55 deg | 81.4 deg | servo |
 | threshold spread, untrimmed, 30 samples | 250 e | 175 e fast, 199 e slow | threshold |
@@ -57,7 +57,7 @@ and divided by the charge gain of a 300 e pad pulse in the same run.
 | servo device current at 0 nA: corners / every mismatch sample | project rows, 0.1 nA | 0.40 nA / 0.26 nA | servo, threshold |
 | discriminator errors, vin 0.45 to 0.95 V | project row, 0 | 0 | disc |
 | bias lines (vcm, vbc, vref, vinj, unit currents, settling after pd) | project rows | all met; currents within 9.5 %, settled in 3.7 us | bias |
-| ENC, fast mode, stretch / threshold spread, stretch | 80 e / 120 e | missed: 92.5 e / 175 and 199 e (printed, gate nothing) | noise, threshold |
+| ENC, fast mode, 10 fF detector, no leakage, stretch / threshold spread, stretch | 80 e / 120 e | missed: 92.5 e / 175 and 199 e (printed, gate nothing) | noise, threshold |
 | model's peaking against a 4000 e pad pulse on transistors, fast / slow | 10% | 6.1 to 10.0% / 5.6 to 11.3% (make check): missed at ff_cold (pending) | model |
 | model's double-pulse resolution at 4000 e, fast / slow | project rows, 1.5 us | 0.86 / 0.93 us (ss_hot) | model |
 | counter bench around the model: mismatches / unknown outputs after reset | 0 / 0 | 0 / 0 | logic (Icarus) |
@@ -76,7 +76,7 @@ of signoff/popfe.toml that lists popfe_core with its layout; every corner, both 
 | figure | limit | extracted core | schematic with the generated wires |
 |---|---|---|---|
 | peaking time, fast / slow | 60 / 250 ns | 47.8 / 120.3 ns | 38.8 / 96.5 ns |
-| ENC, fast / slow (.noise estimate) | 150 / 100 e | 90.0 / 91.6 e (ss_hot) | 92.5 / 93.3 e |
+| ENC, fast / slow, 10 fF detector, no leakage (.noise estimate) | 150 / 100 e | 90.0 / 91.6 e (ss_hot) | 92.5 / 93.3 e |
 | return before each hit, fast / slow | 100 e | 97.3 / 114.7 e (ss_hot, 1 nA): missed | 71.4 / 73.7 e |
 | baseline return after a 50 mV supply step | 100 e | 288 e (ss_hot, slow, 1 nA): missed | 88.7 e |
 | wake after 0.5 ms / 1 ms of pd | 100 us | 274 / 321 us (ss_hot, slow, 1 nA): missed | 32.2 / 27.9 us |

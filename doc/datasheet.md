@@ -30,15 +30,17 @@ Every figure below names its source and the run that made it:
 
 The ENC figures are estimates from .noise, integrated at vout from 1 Hz to 10 GHz and divided by the
 charge gain of a 300 e pad pulse in the same run: ngspice has no periodic noise analysis and its
-devices are silent in transient. Substrate isolation is not simulated: the deep n-well junctions are
-plain capacitors in the extraction and no substrate network couples the digital supply into the
-input.
+devices are silent in transient. A detector's leakage adds its own shot noise, which no ENC figure
+here includes.
+
+Substrate isolation is not simulated: the deep n-well junctions are plain capacitors in the
+extraction and no substrate network couples the digital supply into the input.
 
 ## Pins of the channel (popfe_channel)
 
 | pin | direction | function |
 |---|---|---|
-| in | analog in | pixel pad; electrons drawn from it give a rising vout; detector leakage 0 to 1 nA of either sign is absorbed (see below) |
+| in | analog in | pixel pad; electrons drawn from it give a rising vout; detector leakage of 0 to 1 nA drawn from the input (the signal's direction) is absorbed; leakage into the input only up to 0.26 nA (see below) |
 | vout | analog out | preamplifier output, about 0.47 V at rest; drives Cf, the discriminator and the pin (50 fF load in the benches) |
 | hit | digital out | high while vout is above vth, low in power-down; drives one sky130_fd_sc_hd flip-flop clock pin |
 | strobe | digital in | test charge: assertion injects about 4000 e (electron polarity); keep it high 1 us or more |
@@ -86,8 +88,8 @@ Worst over the five corners unless a figure says otherwise; schematic unless mar
 | peaking time on the extracted core | 47.8 ns | 120.3 ns | 60 / 250 ns | extracted, scratch run of the peak bench |
 | charge gain, 300 e pad pulse | 24.0 to 38.2 uV/e | | | schematic, peak bench |
 | charge gain of the extracted core, 1000 e | 23.1 uV/e or more | | 20 to 60 uV/e | extracted, core_gain bench |
-| ENC, 10 fF (.noise estimate) | 92.5 e | 93.3 e | 150 / 100 e | schematic, noise bench (ss_hot) |
-| ENC on the extracted core (.noise estimate) | 90.0 e | 91.6 e | 150 / 100 e | extracted, scratch run (ss_hot) |
+| ENC, 10 fF detector, no leakage (.noise estimate) | 92.5 e | 93.3 e | 150 / 100 e | schematic, noise bench (ss_hot) |
+| ENC on the extracted core, 10 fF detector, no leakage (.noise estimate) | 90.0 e | 91.6 e | 150 / 100 e | extracted, scratch run (ss_hot) |
 | phase margin, detector 5 to 50 fF | 67.3 deg | 69.6 deg | 55 deg | schematic, loop bench (ff_hot, 5 fF) |
 | phase margin of the leakage servo, 0 and 1 nA | 81.4 deg | | 55 deg | schematic, servo bench |
 | threshold spread, untrimmed, 30 samples at tt | 175 e | 199 e | 250 e | schematic, threshold bench |
